@@ -18,6 +18,12 @@ CYCLES = 300
 AVERAGED_CYCLES = 100
 START_TOLERANCE_V = 1e-3
 VRECT_TOLERANCE_V = 10e-3
+STEADY_TOLERANCE_V = 1e-3
+# 300 nA of sleep current across R_RECT, with margin
+SLEEP_DROP_V = 0.2
+STIFF_SETTLE_S = 10e-6
+FORCED_VREF_MIN_V = 0.3
+FORCED_VREG_MIN_V = 1.0
 
 
 class BenchError(Exception):
@@ -33,6 +39,11 @@ def _check_vrect(vrect, expected, where):
         raise BenchError("the bench gave no VRECT to check against")
     if abs(vrect - expected) > VRECT_TOLERANCE_V:
         raise BenchError(f"VRECT is {vrect:.4f} V {where}, more than 10 mV from the {expected:.3f} V that the bench sets")
+
+
+def _check_forced(vref):
+    if vref < FORCED_VREF_MIN_V:
+        raise BenchError(f"the forced-on operating point has VREF = {vref:.4f} V, so the bandgap was not forced on")
 
 
 def carrier(folder, load, vrect_preset, figures, start_reference="run"):
@@ -92,15 +103,32 @@ def loop(folder):
 
 
 def wakeup(folder, en_at, vrect_source):
-    """Settling of VREG and the rise of PG after EN rises, against a stiffly fed copy."""
+    """Settling of VREG and the rise of PG after EN rises, against the same die fed stiffly.
+
+    The run starts in the EN-low state, so VRECT must sit still below the
+    source by the sleep current's drop across R_RECT when EN rises. After the
+    25 us window a stiff supply takes over, and the last 2 us of the record
+    give the settled VREG.
+    """
     table = _table(folder, "wakeup.txt")
-    time = column(table, "time")
-    _check_vrect(measure.value_at(time, column(table, "vrect"), en_at), vrect_source, "when EN rises")
+    time, vrect, vreg = column(table, "time"), column(table, "vrect"), column(table, "vreg")
+    start_vrect = measure.value_at(time, vrect, en_at)
+    if abs(start_vrect - vrect[0]) > STEADY_TOLERANCE_V:
+        raise BenchError(f"VRECT moves from {vrect[0]:.4f} V to {start_vrect:.4f} V before EN rises, "
+                         "so the run does not start from a settled EN-low state")
+    if not 0 <= vrect_source - start_vrect <= SLEEP_DROP_V:
+        raise BenchError(f"VRECT is {start_vrect:.4f} V when EN rises, not within {SLEEP_DROP_V * 1e3:.0f} mV "
+                         f"below the {vrect_source:.3f} V source")
     stop = en_at + 25e-6
-    target = measure.average(time, column(table, "vreg_stiff"), stop - 5e-6, stop)
-    settle = measure.settle_time(time, column(table, "vreg"), target, 0.02 * target, en_at, stop)
+    if time[-1] < stop + STIFF_SETTLE_S:
+        raise BenchError(f"the run ends at {time[-1] * 1e6:.1f} us, too soon after {stop * 1e6:.1f} us "
+                         "for VREG to settle from the stiff supply")
+    _check_vrect(vrect[-1], vrect_source, "at the end of the stiff phase")
+    target = measure.average(time, vreg, time[-1] - 2e-6, time[-1])
+    settle = measure.settle_time(time, vreg, target, 0.02 * target, en_at, stop)
     power_good = measure.high_time(time, column(table, "pg"), 0.5 * target, en_at, stop)
-    return {"settle_us": settle * 1e6, "pg_us": power_good * 1e6}
+    return {"settle_us": settle * 1e6, "pg_us": power_good * 1e6,
+            "vrect_25us_v": measure.value_at(time, vrect, stop)}
 
 
 def supply_current(folder, name, at, span, vrect_expected, less_load=False):
@@ -120,8 +148,7 @@ def bgr_start(folder, at, vrect_expected):
     time = column(table, "time")
     _check_vrect(measure.value_at(time, column(table, "vrect"), at), vrect_expected, f"at {at * 1e6:.1f} us")
     forced = column(_table(folder, "bgr_forced.txt"), "vref_forced")[0]
-    if forced < 0.3:
-        raise BenchError(f"the forced-on operating point has VREF = {forced:.4f} V, so the bandgap was not forced on")
+    _check_forced(forced)
     vref = measure.value_at(time, column(table, "vref"), at)
     return {"vref_err_pct": abs(vref - forced) / forced * 100}
 
@@ -170,13 +197,21 @@ def rect(folder, low_preset, high_preset):
 
 
 def coldstart(folder, stop):
-    """VREG and PG at the end of a ramp from a low VRECT with REF_SEEN preset."""
+    """VREG and PG at the end of a ramp from a low VRECT with REF_SEEN preset.
+
+    VREG is held against the same die's forced-on operating point at the
+    final VRECT, so a start that ends in a wrong state shows as an error.
+    """
     table = _table(folder, "coldstart.txt")
-    time, vreg, stiff = column(table, "time"), column(table, "vreg"), column(table, "vreg_stiff")
+    time, vreg = column(table, "time"), column(table, "vreg")
     if column(table, "ldo_en")[0] < 0.5 * column(table, "vrect")[0]:
         raise BenchError("ldo_en is low at t = 0, so the run does not start with REF_SEEN set")
+    forced = _table(folder, "coldstart_forced.txt")
+    _check_forced(column(forced, "vref_forced")[0])
+    target = column(forced, "vreg_forced")[0]
+    if target < FORCED_VREG_MIN_V:
+        raise BenchError(f"the forced-on operating point has VREG = {target:.4f} V, so the LDO was not forced on")
     settled = measure.average(time, vreg, stop - 2e-6, stop)
-    target = measure.average(time, stiff, stop - 2e-6, stop)
     pg_low, _ = measure.extremes(time, column(table, "pg"), stop - 2e-6, stop)
     _, peak = measure.extremes(time, vreg, 0.0, stop)
     return {"vreg_err_pct": abs(settled - target) / target * 100, "vreg_peak_v": peak,

@@ -112,17 +112,32 @@ def test_droop_without_vdd_fails(tmp_path, capsys):
     assert code == 1 and figures == {}
 
 
-def test_wakeup_figures(tmp_path, capsys):
-    en_at = 1e-6
-    time = [index * 10e-9 for index in range(3001)]
+def wakeup_columns(en_at, vrect_start=1.66, vrect_drift=0.0, stiff=1.7, stop=40e-6):
+    time = [index * 10e-9 for index in range(round(stop / 10e-9) + 1)]
     vreg = [0.0 if t < en_at + 4e-6 else 1.2 * (1 - math.exp(-(t - en_at - 4e-6) / 1e-6)) for t in time]
     pg = [1.2 if t > en_at + 12e-6 else 0.0 for t in time]
-    write(tmp_path, "wakeup.txt", {"time": time, "vrect": [1.7] * len(time), "vreg": vreg,
-                                   "vreg_stiff": [1.2] * len(time), "pg": pg})
+    vrect = [stiff if t > en_at + 27e-6 else
+             vrect_start + vrect_drift * min(t, en_at) / en_at - (0.3 * (t - en_at) / 25e-6 if t > en_at else 0.0)
+             for t in time]
+    return {"time": time, "vrect": vrect, "vreg": vreg, "pg": pg}
+
+
+def test_wakeup_figures(tmp_path, capsys):
+    en_at = 1e-6
+    write(tmp_path, "wakeup.txt", wakeup_columns(en_at))
     code, figures = run(tmp_path, capsys, ["wakeup", "--at", str(en_at), "--preset", "1.7"])
     assert code == 0
     assert figures["settle_us"] == pytest.approx(4 + math.log(50), abs=0.02)
     assert figures["pg_us"] == pytest.approx(12, abs=0.02)
+    assert figures["vrect_25us_v"] == pytest.approx(1.36, abs=1e-3)
+
+
+@pytest.mark.parametrize("change", [{"vrect_drift": 0.01}, {"vrect_start": 1.72}, {"vrect_start": 1.45},
+                                    {"stiff": 1.6}, {"stop": 30e-6}])
+def test_wakeup_rejects_an_unsettled_or_wrong_start(tmp_path, capsys, change):
+    write(tmp_path, "wakeup.txt", wakeup_columns(1e-6, **change))
+    code, figures = run(tmp_path, capsys, ["wakeup", "--at", "1e-6", "--preset", "1.7"])
+    assert code == 1 and figures == {}
 
 
 def test_quiescent_subtracts_load(tmp_path, capsys):
@@ -222,12 +237,16 @@ def coldstart_columns(ldo_en=1.0, pg_level=1.2, overshoot=0.0):
     vrect = [min(1.7, 0.6 + max(0.0, t - 1e-6) * 0.22e6) for t in time]
     vreg = [min(1.2, max(0.0, (t - 8e-6) * 0.5e6)) + (overshoot if 30e-6 < t < 31e-6 else 0.0) for t in time]
     pg = [pg_level if t > 20e-6 else 0.0 for t in time]
-    return {"time": time, "vrect": vrect, "vreg": vreg, "vreg_stiff": [1.212] * len(time), "pg": pg,
-            "ldo_en": [ldo_en * v for v in vrect]}
+    return {"time": time, "vrect": vrect, "vreg": vreg, "pg": pg, "ldo_en": [ldo_en * v for v in vrect]}
+
+
+def write_coldstart(folder, vref_forced=0.606, vreg_forced=1.212, **change):
+    write(folder, "coldstart.txt", coldstart_columns(**change))
+    write(folder, "coldstart_forced.txt", {"index": [0], "vref_forced": [vref_forced], "vreg_forced": [vreg_forced]})
 
 
 def test_coldstart_figures(tmp_path, capsys):
-    write(tmp_path, "coldstart.txt", coldstart_columns(overshoot=0.1))
+    write_coldstart(tmp_path, overshoot=0.1)
     code, figures = run(tmp_path, capsys, ["coldstart", "--at", "40e-6"])
     assert code == 0
     assert figures["vreg_err_pct"] == pytest.approx(0.012 / 1.212 * 100, rel=1e-3)
@@ -235,14 +254,27 @@ def test_coldstart_figures(tmp_path, capsys):
     assert figures["pg_high"] == 1.0
 
 
+@pytest.mark.parametrize("forced", [{"vref_forced": 0.2}, {"vreg_forced": 0.3}])
+def test_coldstart_rejects_a_forced_point_that_is_off(tmp_path, capsys, forced):
+    write_coldstart(tmp_path, **forced)
+    code, figures = run(tmp_path, capsys, ["coldstart", "--at", "40e-6"])
+    assert code == 1 and figures == {}
+
+
+def test_coldstart_without_forced_point_gives_no_figure(tmp_path, capsys):
+    write(tmp_path, "coldstart.txt", coldstart_columns())
+    code, figures = run(tmp_path, capsys, ["coldstart", "--at", "40e-6"])
+    assert code == 1 and figures == {}
+
+
 def test_coldstart_pg_low_at_end(tmp_path, capsys):
-    write(tmp_path, "coldstart.txt", coldstart_columns(pg_level=0.0))
+    write_coldstart(tmp_path, pg_level=0.0)
     code, figures = run(tmp_path, capsys, ["coldstart", "--at", "40e-6"])
     assert code == 0 and figures["pg_high"] == 0.0
 
 
 def test_coldstart_without_preset_gives_no_figure(tmp_path, capsys):
-    write(tmp_path, "coldstart.txt", coldstart_columns(ldo_en=0.0))
+    write_coldstart(tmp_path, ldo_en=0.0)
     code, figures = run(tmp_path, capsys, ["coldstart", "--at", "40e-6"])
     assert code == 1 and figures == {}
 

@@ -210,6 +210,18 @@ def en_pulse(folder, vrect_expected):
     return {"restart_us": worst * 1e6}
 
 
+def rect_output(folder, preset):
+    """Output current of rect_core alone at one VRECT preset."""
+    table = _table(folder, "rect_output.txt")
+    time = column(table, "time")
+    stop = CYCLES / CARRIER_HZ
+    if time[-1] < stop * (1 - 1e-6):
+        raise BenchError(f"the run ends at {time[-1]:.4g} s, before {CYCLES} cycles")
+    _check_vrect(column(table, "vrect")[0], preset, "at t = 0")
+    current = measure.average(time, column(table, "icap"), stop - AVERAGED_CYCLES / CARRIER_HZ, stop)
+    return {"irect_ua": current * 1e6}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("bench")
@@ -253,6 +265,8 @@ def main(argv=None):
             figures = en_pulse(args.dir, args.vdd)
         elif args.bench == "bgr_start":
             figures = bgr_start(args.dir, args.at, args.preset)
+        elif args.bench == "rect_output":
+            figures = rect_output(args.dir, args.preset)
         else:
             raise BenchError(f"no measurement for bench '{args.bench}'")
     except (BenchError, MeasureError, WaveformError, KeyError, TypeError) as error:

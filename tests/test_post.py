@@ -293,3 +293,46 @@ def test_carrier_start_against_settled_state(tmp_path, capsys):
     write(tmp_path, "carrier_settle.txt", {"index": [0], "vref_set": [0.6015], "vreg_set": [1.2]})
     code, figures = run(tmp_path, capsys, ["carrier", "--preset", "1.45", "--figures", "icap_ua", "--start", "settle"])
     assert code == 1 and figures == {}
+
+
+def test_rect_output_current(tmp_path, capsys):
+    rect_file(tmp_path, "rect_output.txt", 1.45, 23e-6)
+    code, figures = run(tmp_path, capsys, ["rect_output", "--preset", "1.45"])
+    assert code == 0
+    assert figures == {"irect_ua": pytest.approx(23.0, rel=1e-3)}
+
+
+def test_rect_output_negative_current_keeps_its_sign(tmp_path, capsys):
+    rect_file(tmp_path, "rect_output.txt", 1.45, -4e-6)
+    code, figures = run(tmp_path, capsys, ["rect_output", "--preset", "1.45"])
+    assert code == 0
+    assert figures == {"irect_ua": pytest.approx(-4.0, rel=1e-3)}
+
+
+@pytest.mark.parametrize("start", [1.40, 1.50, 0.0])
+def test_rect_output_wrong_preset_gives_no_figure(tmp_path, capsys, start):
+    rect_file(tmp_path, "rect_output.txt", start, 23e-6)
+    code, figures = run(tmp_path, capsys, ["rect_output", "--preset", "1.45"])
+    assert code == 1 and figures == {}
+
+
+def test_rect_output_short_run_gives_no_figure(tmp_path, capsys):
+    count = 2001
+    time = [200 * PERIOD * index / (count - 1) for index in range(count)]
+    write(tmp_path, "rect_output.txt", {"time": time, "vrect": [1.45] * count, "icap": [23e-6] * count})
+    code, figures = run(tmp_path, capsys, ["rect_output", "--preset", "1.45"])
+    assert code == 1 and figures == {}
+
+
+def test_rect_output_without_preset_gives_no_figure(tmp_path, capsys):
+    rect_file(tmp_path, "rect_output.txt", 1.45, 23e-6)
+    code, figures = run(tmp_path, capsys, ["rect_output"])
+    assert code == 1 and figures == {}
+
+
+def test_rect_output_missing_or_garbled_file_fails(tmp_path, capsys):
+    code, figures = run(tmp_path, capsys, ["rect_output", "--preset", "1.45"])
+    assert code == 1 and figures == {}
+    shutil.copy(os.path.join(CASES, "carrier_garbled.txt"), tmp_path / "rect_output.txt")
+    code, figures = run(tmp_path, capsys, ["rect_output", "--preset", "1.45"])
+    assert code == 1 and figures == {}

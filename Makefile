@@ -31,10 +31,19 @@ pytest: $(VENV)/bin/pytest
 
 $(VENV)/bin/pytest:
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install -q pytest
+	$(VENV)/bin/pip install -q pytest gdstk
 
 signoff: seq
 	signoff run $(CONFIG)
+
+# rect_core layout
+# The GDS is redrawn on every call, because a planted layout fault patches the script.
+.PHONY: layout
+
+layout: $(VENV)/bin/pytest
+	mkdir -p build/gds
+	$(VENV)/bin/python layout/rect_core.py build/gds/rect_core.gds
+
 
 # gm/ID tables (committed; rerun after a kit update)
 gmid:

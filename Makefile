@@ -36,14 +36,16 @@ $(VENV)/bin/pytest:
 signoff: seq
 	signoff run $(CONFIG)
 
-# rect_core layout
+# rect_core layout and its own sign-off
 # The GDS is redrawn on every call, because a planted layout fault patches the script.
-.PHONY: layout
+.PHONY: layout rect-core
 
 layout: $(VENV)/bin/pytest
 	mkdir -p build/gds
 	$(VENV)/bin/python layout/rect_core.py build/gds/rect_core.gds
 
+rect-core: layout
+	signoff run signoff/rect_core.toml
 
 # gm/ID tables (committed; rerun after a kit update)
 gmid:

@@ -36,13 +36,17 @@ $(VENV)/bin/pytest:
 signoff: seq
 	signoff run $(CONFIG)
 
-# rect_core layout and its own sign-off
+# rect_core layout, its picture and its own sign-off
 # The GDS is redrawn on every call, because a planted layout fault patches the script.
-.PHONY: layout rect-core
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+.PHONY: layout layout-png rect-core
 
 layout: $(VENV)/bin/pytest
 	mkdir -p build/gds
 	$(VENV)/bin/python layout/rect_core.py build/gds/rect_core.gds
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/rect_core_png.py build/gds/rect_core.gds doc/rect_core_layout.png
 
 rect-core: layout
 	signoff run signoff/rect_core.toml

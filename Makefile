@@ -31,10 +31,25 @@ pytest: $(VENV)/bin/pytest
 
 $(VENV)/bin/pytest:
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install -q pytest
+	$(VENV)/bin/pip install -q pytest gdstk
 
 signoff: seq
 	signoff run $(CONFIG)
+
+# rect_core layout, its picture and its own sign-off
+# The GDS is redrawn on every call, because a planted layout fault patches the script.
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+.PHONY: layout layout-png rect-core
+
+layout: $(VENV)/bin/pytest
+	mkdir -p build/gds
+	$(VENV)/bin/python layout/rect_core.py build/gds/rect_core.gds
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/rect_core_png.py build/gds/rect_core.gds doc/rect_core_layout.png
+
+rect-core: layout
+	signoff run signoff/rect_core.toml
 
 # gm/ID tables (committed; rerun after a kit update)
 gmid:

@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 VENV := build/venv
+VENV_READY := $(VENV)/packages.stamp
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG := signoff/elltag_supply.toml
@@ -24,16 +25,17 @@ harvest: seq
 	signoff sim $(CONFIG) harvest_m10 --corner tt
 
 # Tests: measurement cases, then every sign-off check
-test: pytest signoff
+test: pytest signoff rect-core
 
-pytest: $(VENV)/bin/pytest
+pytest: $(VENV_READY)
 	$(VENV)/bin/python -m pytest -q tests
 
-$(VENV)/bin/pytest:
+$(VENV_READY):
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -q pytest gdstk
+	touch $@
 
-signoff: seq
+signoff: seq layout
 	signoff run $(CONFIG)
 
 # rect_core layout, its picture and its own sign-off
@@ -41,7 +43,7 @@ signoff: seq
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 .PHONY: layout layout-png rect-core
 
-layout: $(VENV)/bin/pytest
+layout: $(VENV_READY)
 	mkdir -p build/gds
 	$(VENV)/bin/python layout/rect_core.py build/gds/rect_core.gds
 

@@ -2,9 +2,10 @@
 
 * Antenna and L-match
 * Balanced 73 ohm source behind the series inductor, Q = 30.
+* Lm is tuned with Cm on the extracted core (see spice/elltag_supply.spice).
 .param freq = 915e6
 .param va = {sqrt(8 * 73 * 1e-3 * pwr(10, pin_dbm / 10))}
-.param lm = 110n
+.param lm = 115n
 .param rlm = {2 * 3.14159265 * freq * lm / 2 / 30}
 VAP ANTP 0 dc 0 sin(0 {va / 2} {freq})
 VAN ANTN 0 dc 0 sin(0 {-va / 2} {freq})

@@ -3,7 +3,8 @@ elltag_supply rectifier output at two presets
 .param vpreset = 1.40
 .param freq = 915e6
 .param va = {sqrt(8 * 73 * 1e-3 * pwr(10, pin_dbm / 10))}
-.param lm = 110n
+.param lm = 115n
+.param cm_side = 9
 .param rlm = {2 * 3.14159265 * freq * lm / 2 / 30}
 
 * Antenna and L-match
@@ -18,7 +19,7 @@ RLN LN2 RFN {rlm}
 
 * Rectifier with the top level's matching and storage capacitors
 XRECT RFP RFN VRECT 0 rect_core
-XCM RFP RFN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCM RFP RFN sky130_fd_pr__cap_mim_m3_1 w={cm_side} l={cm_side}
 XCS VRECT 0 sky130_fd_pr__cap_mim_m3_1 w=1000 l=1000
 CW_RFP RFP 0 15f
 CW_RFN RFN 0 15f

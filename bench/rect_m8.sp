@@ -4,10 +4,10 @@ rect_core output current at -8 dBm
 .param freq = 915e6
 
 * Matching network
-* Lm 110 nH and Cm 10 x 10 um are the top level's, from the transient grid
-* over both on the schematic core at -10 dBm, typical.
-.param lm = 110n
-.param cm_side = 10
+* Lm 115 nH and Cm 9 x 9 um are the top level's, from a grid over both on
+* the extracted core in the rect bench at -10 dBm.
+.param lm = 115n
+.param cm_side = 9
 .param rlm = {2 * 3.14159265 * freq * lm / 2 / 30}
 
 * Antenna and L-match

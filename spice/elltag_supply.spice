@@ -2,8 +2,10 @@
 .subckt elltag_supply RFP RFN VRECT VREG EN PG VSS
 
 * Rectifier and matching capacitor
+* Cm 9 x 9 um with Lm 115 nH from a grid on the extracted core in the rect
+* bench (tt 22.8 uA, slow 18.0 uA, fast 23.3 uA at -10 dBm).
 XRECT RFP RFN VRECT VSS rect_core
-XCM RFP RFN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCM RFP RFN sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * Storage capacitor, 2 nF
 XCS VRECT VSS sky130_fd_pr__cap_mim_m3_1 w=1000 l=1000

@@ -8,20 +8,20 @@ RSUP VSUPS VRECT 100
 
 XREG VRECT VREG EN PG 0 regulator
 
-* EN low for 50 ns at 2 us, 1 us at 25 us and 5 us at 50 us
-VEN ENS 0 pwl(0 {ven} 2u {ven} 2.001u 0 2.05u 0 2.051u {ven} 25u {ven} 25.001u 0 26u 0 26.001u {ven} 50u {ven} 50.001u 0 55u 0 55.001u {ven})
+* EN rises at 1 us, then low for 50 ns at 22 us, 1 us at 45 us and 5 us at 68 us
+* The run starts from the EN-low operating point and wakes the regulator
+* first, because a forced-on operating point can hold the bandgap off.
+VEN ENS 0 pwl(0 0 1u 0 1.001u {ven} 22u {ven} 22.001u 0 22.05u 0 22.051u {ven} 45u {ven} 45.001u 0 46u 0 46.001u {ven} 68u {ven} 68.001u 0 73u 0 73.001u {ven})
 REN ENS EN 1k
 
 * Tag logic, which follows VREG
 RLOAD VREG 0 120k
 CPG PG 0 20f
 
-.include $ROOT/bench/regulated.inc
-
 .control
 set num_threads=1
 save v(vrect) v(vreg) v(pg)
-tran 10n 76u 0 5n
+tran 10n 93.5u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata en_pulse.txt vrect vreg pg

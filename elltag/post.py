@@ -131,10 +131,18 @@ def wakeup(folder, en_at, vrect_source):
             "vrect_25us_v": measure.value_at(time, vrect, stop)}
 
 
-def supply_current(folder, name, at, span, vrect_expected, less_load=False):
-    """Average current drawn from VRECT over span ending at 'at'."""
+def supply_current(folder, name, at, span, vrect_expected, less_load=False, regulated_at=None):
+    """Average current drawn from VRECT over span ending at 'at'.
+
+    With regulated_at, VREG must have been regulating over the microsecond
+    before that time, so a regulator that never started gives no figure.
+    """
     table = _table(folder, f"{name}.txt")
     time = column(table, "time")
+    if regulated_at is not None:
+        vreg = measure.average(time, column(table, "vreg"), regulated_at - 1e-6, regulated_at)
+        if not REGULATED_V[0] <= vreg <= REGULATED_V[1]:
+            raise BenchError(f"VREG is {vreg:.4f} V at {regulated_at * 1e6:.1f} us, so the regulator was not regulating")
     _check_vrect(measure.average(time, column(table, "vrect"), at - span, at), vrect_expected, f"at {at * 1e6:.1f} us")
     current = measure.average(time, column(table, "ivrect"), at - span, at)
     if less_load:
@@ -227,7 +235,8 @@ def limiter_step(folder, step_at, vrect_expected):
     return {"vrect_peak_v": peak}
 
 
-EN_PULSES = ((2e-6, 2.051e-6), (25e-6, 26.001e-6), (50e-6, 55.001e-6))
+EN_PULSES = ((22e-6, 22.051e-6), (45e-6, 46.001e-6), (68e-6, 73.001e-6))
+REGULATED_V = (1.14, 1.26)
 
 
 def en_pulse(folder, vrect_expected):
@@ -238,6 +247,10 @@ def en_pulse(folder, vrect_expected):
     for start, back in EN_PULSES:
         _check_vrect(measure.value_at(time, column(table, "vrect"), start), vrect_expected, f"at {start * 1e6:.0f} us")
         before = measure.average(time, vreg, start - 1e-6, start)
+        pg_low, _ = measure.extremes(time, pg, start - 1e-6, start - 0.1e-6)
+        if not REGULATED_V[0] <= before <= REGULATED_V[1] or pg_low < 0.5 * before:
+            raise BenchError(f"VREG is {before:.4f} V with PG down to {pg_low:.3f} V before "
+                             f"the pulse at {start * 1e6:.0f} us, so the run did not reach regulation with PG high")
         stop = back + 20e-6
         settle = measure.settle_time(time, vreg, before, 0.02 * before, back, stop)
         power_good = measure.high_time(time, pg, 0.5 * before, back, stop)
@@ -266,6 +279,7 @@ def main(argv=None):
     parser.add_argument("--preset", type=float)
     parser.add_argument("--at", type=float)
     parser.add_argument("--width", type=float, default=5e-6)
+    parser.add_argument("--regulated-at", type=float)
     parser.add_argument("--figures", default="icap_ua,vreg_min_v,vreg_max_v")
     parser.add_argument("--start", choices=["run", "settle"], default="run")
     args = parser.parse_args(argv)
@@ -281,9 +295,11 @@ def main(argv=None):
         elif args.bench == "wakeup":
             figures = wakeup(args.dir, args.at, args.preset)
         elif args.bench == "sleep":
-            figures = {"isleep_na": supply_current(args.dir, "sleep", args.at, 1e-6, args.vdd) * 1e9}
+            figures = {"isleep_na": supply_current(args.dir, "sleep", args.at, 1e-6, args.vdd,
+                                                   regulated_at=args.regulated_at) * 1e9}
         elif args.bench == "quiescent":
-            figures = {"iq_ua": supply_current(args.dir, "quiescent", args.at, 1e-6, args.preset, less_load=True) * 1e6}
+            figures = {"iq_ua": supply_current(args.dir, "quiescent", args.at, 1e-6, args.preset, less_load=True,
+                                               regulated_at=args.regulated_at) * 1e6}
         elif args.bench == "limiter_leak":
             figures = {"ilim_ua": supply_current(args.dir, "limiter_leak", args.at, 1e-6, args.preset) * 1e6}
         elif args.bench == "line":

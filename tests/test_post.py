@@ -140,12 +140,23 @@ def test_wakeup_rejects_an_unsettled_or_wrong_start(tmp_path, capsys, change):
     assert code == 1 and figures == {}
 
 
-def test_quiescent_subtracts_load(tmp_path, capsys):
+def quiescent_columns(vreg=1.2):
     time = [index * 10e-9 for index in range(1001)]
-    write(tmp_path, "quiescent.txt", {"time": time, "vrect": [1.6] * 1001,
-                                      "ivrect": [14.5e-6] * 1001, "iload": [10e-6] * 1001})
-    code, figures = run(tmp_path, capsys, ["quiescent", "--at", "10e-6", "--preset", "1.6"])
+    return {"time": time, "vrect": [1.6] * 1001, "vreg": [vreg] * 1001,
+            "ivrect": [14.5e-6] * 1001, "iload": [10e-6] * 1001}
+
+
+def test_quiescent_subtracts_load(tmp_path, capsys):
+    write(tmp_path, "quiescent.txt", quiescent_columns())
+    code, figures = run(tmp_path, capsys, ["quiescent", "--at", "10e-6", "--preset", "1.6", "--regulated-at", "10e-6"])
     assert code == 0 and figures["iq_ua"] == pytest.approx(4.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("vreg", [0.6, 1.3])
+def test_quiescent_of_a_regulator_off_its_state_gives_no_figure(tmp_path, capsys, vreg):
+    write(tmp_path, "quiescent.txt", quiescent_columns(vreg))
+    code, figures = run(tmp_path, capsys, ["quiescent", "--at", "10e-6", "--preset", "1.6", "--regulated-at", "10e-6"])
+    assert code == 1 and figures == {}
 
 
 def test_bgr_start_error(tmp_path, capsys):
@@ -280,7 +291,7 @@ def test_coldstart_without_preset_gives_no_figure(tmp_path, capsys):
 
 
 def en_pulse_columns(delays):
-    time = [index * 10e-9 for index in range(7601)]
+    time = [index * 10e-9 for index in range(9351)]
     vreg, pg = [], []
     for t in time:
         level, good = 1.2, 1.2
@@ -303,6 +314,14 @@ def test_en_pulse_takes_worst_restart(tmp_path, capsys, delays):
 
 def test_en_pulse_without_restart_fails(tmp_path, capsys):
     write(tmp_path, "en_pulse.txt", en_pulse_columns((3e-6, 30e-6, 2e-6)))
+    code, figures = run(tmp_path, capsys, ["en_pulse", "--vdd", "1.7"])
+    assert code == 1 and figures == {}
+
+
+def test_en_pulse_from_a_wrong_start_fails(tmp_path, capsys):
+    columns = en_pulse_columns((1e-6, 1e-6, 1e-6))
+    columns["vreg"] = [0.6 if t < 22e-6 else v for t, v in zip(columns["time"], columns["vreg"])]
+    write(tmp_path, "en_pulse.txt", columns)
     code, figures = run(tmp_path, capsys, ["en_pulse", "--vdd", "1.7"])
     assert code == 1 and figures == {}
 

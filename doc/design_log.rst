@@ -14,6 +14,19 @@ Rectifier
 
 **R_RECT far above its target.** The rect bench gives 586 kohm at -10 dBm, typical, against the 25 kohm target. Cause: behind a matched, power-limited source the pin swing hardly moves with VRECT, so the rectifier acts as a current source of about 23 uA from 1.4 V to about 2.5 V. Even with a stiff drive the core's own slope is 89 kohm, and a 25 kohm slope at 20 uA would need an open-circuit VRECT near 2 V, which is below the swing that pfet_01v8 needs to conduct. Fix: none in the rectifier. Cs went from 1.5 nF to 2 nF, the top of its range, to hold VRECT during wake-up, and the row stays on the pending list.
 
+**Core input capacitance after extraction.** On the extracted core the top-level network (Cm 10 x 10 um, Lm 110 nH) gave 21.35 uA at -10 dBm, typical, against 23.0 uA on the schematic, and 10.3 uA at slow. Cause: the drawn core adds input capacitance, and the match is high-Q. Fix: a grid over Cm and Lm on the extracted core in the rect bench, with the top level's estimated RF wire loads, gave Cm 9 x 9 um and Lm 115 nH (22.8 uA at tt, 18.0 uA at slow, 23.3 uA at fast), which the top level, the carrier benches and rect_m8 now use.
+
+Layout
+------
+
+**RF bus loaded the match.** The first drawing of rect_core joined the coupling capacitors through a long metal4 bus, which put 9.7 fF from each RF pin to VSS, and rect_m8 at slow fell to 21.52 uA against 29.24 uA on the schematic. Removing groups of extracted capacitances in the netlist showed where the loss came from: all wiring gave back 8.7 uA, the switch nodes to VSS 3.9 uA and the RF pins to VSS 2.0 uA, the last through detuning the L-match at cap high. Fix: short metal4 links between the stacked top plates (7.7 fF).
+
+**Bottom plates load the switch nodes.** Each coupling capacitor's metal3 plate adds about 4 fF from its switch node to the substrate. Swapping the plates gave 21.05 uA at slow with Cm fixed, because the load moves to the RF pins and detunes the match, so the schematic's plate order was kept. A wider metal3 margin and an inset metal4 plate did not help either.
+
+**Stage capacitor over the switches.** With the stage capacitor drawn over the drains, its VSS plate sat above the switch nodes. It was moved between the stages (21.91 uA at slow with the old match, up 0.18 uA), and the area grew from 3627 to 3906 um2.
+
+**Power sweep refused.** `signoff sim --at pin_dbm=...` was refused while pin_dbm appeared only inside another .param. The rect_m8 deck uses pin_dbm in the source lines.
+
 Bandgap
 -------
 
@@ -84,6 +97,12 @@ Benches
 **Bandgap off its state at the carrier start.** With the third-cut bandgap and the soft start, 5 of 10 harvest_m8 samples at fast start from an operating point with VREF at 0.32 V and REF_OK low, while a transient from power-down at ff, 70 C and 1.45 V reaches 0.5996 V. Two recorded attempts failed: more .nodeset values on the bandgap core (2 of 10 then failed), and VREF preset by .ic (7 of 10, because the core then drifts away from the forced output). The start check now also requires REF_OK high, so these runs give no figure instead of a false one, and the rows stay on the pending list. The next attempt is to start the carrier run from a bandgap settled by a transient.
 
 **Pass current sign.** The start check reported a negative pass-device current. Cause: BSIM4's id of this pfet is positive when it conducts. Fix: the deck takes id as it is.
+
+**Wake-up operating point behind R_RECT.** With the wakeup deck started from its EN-low operating point, 11 of 30 mismatch runs began with VRECT near 0.5 V. Cause: the operating point behind 586 kohm failed on those samples, and ngspice's transient fallback ramped the source through R_RECT and Cs. Fix: a bench switch holds VRECT until 1 ps at 1.7 V less the sleep current times R_RECT, taken from an operating point with the hold closed, which converges directly.
+
+**Reference copies under mismatch.** The wakeup and coldstart decks judged VREG against a second regulator instance fed from a stiff supply. Under mismatch that copy is another die, with its own offset, so 3 of 10 slow samples missed the 2 % window while VREG was regulating. Fix: wakeup switches a stiff 1.7 V supply onto VRECT of the same die after its 25 us window and takes the settled VREG from the end of the run, and coldstart compares with the same die's forced-on operating point, which must show VREF and VREG on.
+
+**Forced-on starts that hold the bandgap off.** en_pulse, sleep and quiescent started from an operating point steered on by .nodeset, and on some mismatch samples it held the bandgap at VREF 0.41 V. A stuck sleep or quiescent start gives a low current, which is a false pass. Fix: these decks start from the EN-low operating point, wake the regulator during the run, and their measurements give no figure unless VREG is regulating (and, for en_pulse, PG is high) before the part that they judge.
 
 Limiter
 -------

@@ -2,9 +2,9 @@ elltag_supply cold start with EN tied to VRECT
 .include $ROOT/spice/regulator.spice
 .include $ROOT/build/seq/elltag_seq.spice
 
-* VRECT rises from 0.6 V to 1.7 V at 0.22 V/us through 100 ohm
-* The DC value serves the forced-on operating point, the ramp the transient.
-VSUP VSUPS 0 dc 1.7 pwl(0 0.6 1u 0.6 6u 1.7)
+* VRECT rises from vstart to 1.7 V at 0.22 V/us through 100 ohm
+.param vstart = 1.7
+VSUP VSUPS 0 dc 1.7 pwl(0 {vstart} 1u {vstart} 6u 1.7)
 RSUP VSUPS VRECT 100
 
 * EN tied to VRECT, as in a passive tag
@@ -25,13 +25,23 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Forced-on operating point of the same die at 1.7 V
-op
-let vref_forced = v(xreg.vref)
-let vreg_forced = v(vreg)
+* Forced-on state of the same die at 1.7 V, held for 30 us
+* The operating point alone can land on the start-up's unstable balance,
+* which the held run leaves.
+save v(xreg.vref) v(vreg)
+tran 10n 30u 0 10n
+let last = length(vreg) - 1
+let vref_held = v(xreg.vref)[last]
+let vreg_held = vreg[last]
+set holdplot = $curplot
+setplot new
+let vref_forced = {$holdplot}.vref_held
+let vreg_forced = {$holdplot}.vreg_held
 wrdata coldstart_forced.txt vref_forced vreg_forced
 
-* Cold start
+* Cold start from 0.6 V
+alterparam vstart = 0.6
+reset
 save v(vrect) v(vreg) v(pg) v(xreg.ldo_en)
 tran 10n 40u 0 10n
 let ldo_en = v(xreg.ldo_en)

@@ -13,10 +13,14 @@ XRSB_1 VRECT SB VSS sky130_fd_pr__res_high_po w=0.35 l=1000.0
 XMPB_1 mpb_1 PG SB VRECT sky130_fd_pr__pfet_01v8_lvt w=6 l=15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMPB_2 VB PG mpb_1 VRECT sky130_fd_pr__pfet_01v8_lvt w=6 l=15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* output source, 200 nA
+* output sources, 2 x 200 nA
+* Two sources into half of R3 halve the output's own mismatch and the VREF shift that the LDO's soft start couples in.
 XRSO_1 VRECT SO VSS sky130_fd_pr__res_high_po w=0.35 l=1000.0
 XMPO_1 mpo_1 PG SO VRECT sky130_fd_pr__pfet_01v8_lvt w=6 l=15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMPO_2 VREF PG mpo_1 VRECT sky130_fd_pr__pfet_01v8_lvt w=6 l=15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRSO_2 VRECT SO2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000.0
+XMPO_3 mpo_3 PG SO2 VRECT sky130_fd_pr__pfet_01v8_lvt w=6 l=15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMPO_4 VREF PG mpo_3 VRECT sky130_fd_pr__pfet_01v8_lvt w=6 l=15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * core bipolars 1 : 8
 XQ1 VSS VSS VA sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -47,10 +51,9 @@ XR2B_4 r2b_3 r2b_4 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XR2B_5 r2b_4 r2b_5 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XR2B_6 r2b_5 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1360.0
 
-* output resistor, 3.4 Mohm
+* output resistor, 1.7 Mohm
 XR3_1 VREF r3_1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XR3_2 r3_1 r3_2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XR3_3 r3_2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1026.4
+XR3_2 r3_1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=512.5
 
 * OTA input pair, 100 um2 a side at 130 nA (gm/ID about 23)
 XMIA_1 PG VA TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -60,10 +63,11 @@ XMIB_2 OD VB TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps
 
 * OTA load, 255 nA a side
 * Degenerate the load by 0.2 V so that its mismatch adds little offset, and size it so that OD sits within 25 mV of PG.
+* The 64 um2 devices cut the load's share of the VREF mismatch to a quarter of what W/L 2/8 gave.
 XRSLB_1 VRECT SLB VSS sky130_fd_pr__res_high_po w=0.35 l=784
 XRSLA_1 VRECT SLA VSS sky130_fd_pr__res_high_po w=0.35 l=784
-XMLB_1 OD OD SLB VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLA_1 PG OD SLA VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLB_1 OD OD SLB VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLA_1 PG OD SLA VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * tail bias, about 85 nA
 * Set the tail mostly by its resistor, because a tail that followed the core current could outgrow the load and latch the OTA with PG low.
@@ -111,24 +115,52 @@ XMLDO_4 IB_LDO NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.
 XMCMP_1 IB_CMP NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCMP_2 IB_CMP NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* start-up detector on VREF
+* start-up detector, DN high while the core is dead
+* Watch the canary, a copy of the core current into 5.6 Mohm, so that DN falls at 25 to 40 % of the core current.
+* A full kick gives 65 % or more from VRECT 1.3 V, so it always trips the detector and cannot hold itself on.
 XMSUE_1 SUE ENB VRECT VRECT sky130_fd_pr__pfet_01v8_hvt w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMSUP_1 SU VREF SUE VRECT sky130_fd_pr__pfet_01v8_hvt w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMSUN_1 SU VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSUP_1 DN VC SUE VRECT sky130_fd_pr__pfet_01v8_hvt w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMSUN_1 DN VC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDIP_1 DNB DN VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDIN_1 DNB DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* kick stretch
+* Raise SU at once while the core is dead, and discharge it with one bias unit once the core runs.
+* The kick then ends 1 to 3 us after the core current appears, once VA, VB and NB have charged.
+XMKP_1 SU DNB VRECT VRECT sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKB_1 SU NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK SU VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* kick Schmitt trigger, SUB low while the kick runs
+* The hysteresis makes the kick all or nothing, so no partial kick can balance the OTA and hold the core below its current.
+* The PMOS are hvt because in power-down each one blocks the whole of VRECT.
+XMKSP_1 ksp SU VRECT VRECT sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKSP_2 SUB SU ksp VRECT sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKSP_3 ksp SUB VSS VRECT sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKSN_1 ksn SU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKSN_2 SUB SU ksn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKSN_3 ksn SUB VRECT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * start-up kick into PG and OD
 * Short VA to VB during the kick so that both charge together and the OTA takes over without a false error.
-XMSW_1 PG SU PK VSS sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMSW_2 OD SU PK VSS sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMEQ_1 VA SU VB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSW_1 PG KICK PK VSS sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMSW_2 OD KICK PK VSS sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMEQ_1 VA KICK VB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * preset diode, 25 core sources wide, about 5 uA through RK
-* Pull PG and OD only down to this diode, so that the core starts slightly below its own current and VREF cannot overshoot.
+* Pull PG and OD only down to this diode, which lands the core at 65 to 160 % of its current from VRECT 1.3 to 1.95 V.
 XRSP_1 VRECT SP VSS sky130_fd_pr__res_high_po w=0.35 l=40
 XMPK_1 mpk_1 PK SP VRECT sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMPK_2 PK PK mpk_1 VRECT sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMSK_1 PK SU RK VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRK_1 RK VSS VSS sky130_fd_pr__res_high_po w=0.35 l=90
+XMSK_1 PK KICK RK VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRK_1 RK VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
+
+* bipolar precharge, about 250 nA into VA and VB while the kick runs
+* VA and VB carry about 1 pF of input pair and resistor, which the core currents alone take 3 us to charge at 0 C.
+XRSQ_1 VRECT SQ VSS sky130_fd_pr__res_high_po w=0.35 l=800
+XMPQ_1 mpq_1 PK SQ VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPQ_2 PQ PK mpq_1 VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSQ_1 PQ KICK VA VSS sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * headroom canary
 * Run a core-source copy into 5.6 Mohm so that its drain sits near 1.0 V and it leaves saturation at about 1.3 V, before the OTA input runs out of drain voltage.
@@ -159,18 +191,19 @@ XMFLA_1 FMA FMA VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 
 XMFLB_1 FO FMA VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMFT_1 FT NT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* kick inverter
-XMSIP_1 SUB SU VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSIN_1 SUB SU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* kick driver
+XMSIP_1 KICK SUB VRECT VRECT sky130_fd_pr__pfet_01v8_hvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMSIN_1 KICK SUB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * settling timer
-* Hold TM at VRECT while the kick runs, either comparator reports low or EN is low, then discharge it at 25 nA, so REF_OK rises about 4 us after the kick ends.
+* Hold TM at VRECT while the kick runs, either comparator reports low or EN is low, then discharge it at 25 nA, so REF_OK rises about 1.5 us after the kick ends.
+* The LDO's soft start takes about 5 us at ss, 0 C, and it shifts VREF while it runs, so the timer is kept short.
 XMTE_1 TM EN VRECT VRECT sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMTS_1 TM SUB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMTC_1 TM CO VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMTF_1 TM FO VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMTD_1 TM NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCT VRECT TM sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCT VRECT TM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * timer threshold
 XMTP_1 TD TM VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -190,6 +223,7 @@ XMENN_1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 
 XMXPG_1 PG EN VRECT VRECT sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMXNB_1 NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMXNT_1 NT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMXSU_1 SU ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMXDN_1 DN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMXDL_1 SU ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends bandgap

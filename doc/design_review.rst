@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation, with no simulation. The table below gives each failing case that held for the plan, the fix taken, and the bench or run that covers it. Rows 1 to 10 are the first review, rows 11 to 15 the second. A bench named here is a bench of ``signoff/elltag_supply.toml``, run by ``signoff run`` at every corner that its row names unless the row says otherwise.
+The plan was reviewed twice by reading and hand calculation, with no simulation. The table below gives each failing case that held for the plan, the fix taken, and the bench or run that covers it. Rows 1 to 10 are the first review, rows 11 to 15 the second, and rows 16 to 23 the review of the first working circuit, which also ran the benches at corners and mismatch samples that their rows did not yet use. A bench named here is a bench of ``signoff/elltag_supply.toml``, run by ``signoff run`` at every corner that its row names unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,43 @@ The plan was reviewed twice by reading and hand calculation, with no simulation.
      - major
      - None yet: rect_core is not drawn. Both harvest rows stay on the pending list until the extracted netlist replaces the schematic.
      - signoff/pending
+   * - 16
+     - The bandgap's start-up holds a mismatched core at VREF 0.32 V: the detector watched VREF, which the kick itself forces, so on some fast samples the kick never ended.
+     - blocker
+     - The detector watches the headroom canary, a copy of the core current, and trips at 25 to 40 % of it, while a full kick gives at least 65 % from VRECT 1.3 V, so the kick cannot hold itself on. A stretch and a Schmitt trigger make the kick all or nothing. Benches that judged a forced-on or EN-high operating point (coldstart, en_pulse, sleep, quiescent, bgr_start) now start from EN low or hold the forced state in a transient, and give no figure unless the regulator runs.
+     - bandgap_startup (10 samples at every corner); wakeup, coldstart and en_pulse rows with 10 samples at every corner; harvest_m8 with a figure from every run. The hold bench of the old kick state is not built yet (signoff/pending).
+   * - 17
+     - VREG is off centre (1.227 V at typical, 10 uA) and its mismatch sigma is 11.6 mV, so a fast die at 3 sigma reaches about 1.27 V.
+     - major
+     - Not mended yet. A cut with degenerated mirrors and a larger input pair kept a sigma of about 12 mV and lost the loop gain at slow, 30 uA, so it was not taken.
+     - line rows with 10 samples at every corner, harvest_m8 rows; the recorded 100-sample run is not built yet (signoff/pending).
+   * - 18
+     - The 25 kohm R_RECT target cannot be met and is not needed, because a matched, power-limited core is a current source.
+     - minor
+     - The target and its row are withdrawn. The rect bench still prints R_RECT for the regulator benches.
+     - rect (prints r_rect_kohm)
+   * - 19
+     - PG's window has no budget, so PG can fall on the tag's own load step.
+     - blocker
+     - Not mended yet. pgcomp still falls at 1.155 V.
+     - brownout with 10 samples at every corner; the row that PG stays high through the droop step is not built yet (signoff/pending).
+   * - 20
+     - model_agreement at the limiter's knee cannot see the rectifier.
+     - major
+     - The comparison is to be made on rect_core with Cm, Cs and a fixed resistor. The envelope model is not built yet.
+     - model_agreement, on the pending list with the model
+   * - 21
+     - Ten fixed samples cannot show a start-up failure of a few per cent of dies.
+     - major
+     - The start-up is made to have no second state by construction (row 16). The skewed and 100-sample runs are not built yet.
+     - signoff/pending (startup_skew_runs)
+   * - 22
+     - Wake-up at fast leaves VRECT near the 1.30 V floor.
+     - major
+     - The wakeup bench starts from the EN-low state, with VRECT the sleep current's drop below 1.7 V, and prints VRECT 25 us after EN. The sleep current at fast stays near 60 nA.
+     - wakeup rows with 10 samples at every corner, including wakeup_vrect_floor (at least 1.30 V); sleep at fast
+   * - 23
+     - REF_OK's threshold inside the resistor corner spread.
+     - did not hold
+     - None needed: REF_OK comes from a settling timer, a headroom canary and a VREF floor comparator, which are ratios of the core's own devices.
+     - wakeup at slow

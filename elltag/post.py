@@ -91,6 +91,9 @@ def droop(folder, step_at, width, vrect_expected):
     table = _table(folder, "droop.txt")
     time, vreg = column(table, "time"), column(table, "vreg")
     _check_vrect(measure.value_at(time, column(table, "vrect"), step_at), vrect_expected, "before the step")
+    before = measure.average(time, vreg, step_at - 1e-6, step_at)
+    if not REGULATED_V[0] <= before <= REGULATED_V[1]:
+        raise BenchError(f"VREG is {before:.4f} V before the step, so the regulator was not regulating")
     return {"droop_mv": measure.droop(time, vreg, step_at, step_at + width, settle=100e-9) * 1e3}
 
 

@@ -105,6 +105,13 @@ def test_droop_figure(tmp_path, capsys):
     assert figures["droop_mv"] == pytest.approx(peak * 1e3, rel=1e-3)
 
 
+def test_droop_from_an_unregulated_start_fails(tmp_path, capsys):
+    time = [index * 1e-9 for index in range(10001)]
+    write(tmp_path, "droop.txt", {"time": time, "vrect": [1.7] * len(time), "vreg": [0.6] * len(time)})
+    code, figures = run(tmp_path, capsys, ["droop", "--at", "2e-6", "--vdd", "1.7"])
+    assert code == 1 and figures == {}
+
+
 def test_droop_without_vdd_fails(tmp_path, capsys):
     time = [index * 1e-9 for index in range(101)]
     write(tmp_path, "droop.txt", {"time": time, "vrect": [1.7] * 101, "vreg": [1.2] * 101})

@@ -54,6 +54,10 @@ Bandgap
 
 **REF_OK blind to a brown-out.** With both branch currents falling together, the balance detector stayed high down to VRECT 0.7 V. Fix: a VREF floor comparator against a tap of the VBE resistor, and a headroom canary that trips near 1.3 V, with about 60 mV of hysteresis.
 
+**Kick that held itself on.** `signoff sim signoff/elltag_supply.toml bgr_start --corner fast --samples 10` gave 70.7 % and 68.4 % of VREF error on two samples. Cause: the start-up detector watched VREF, which the kick itself forces, so on a mismatched core the preset current gave a VREF below the detector's threshold and the kick never ended. Fix: the detector watches the headroom canary, a copy of the core current, and trips at 25 to 40 % of it, while a full kick gives at least 65 % from VRECT 1.3 V; a stretch and a Schmitt trigger make the kick all or nothing. bandgap_startup then met its row at every corner with 10 samples (0.0008 to 0.5 % at fast in the CI run).
+
+**Operating points on the start-up's balance.** With the new start-up, forced-on operating points of coldstart landed at VREF 0 to 0.21 V on 8 of 20 samples, and the loop deck at slow, 30 uA gave a loop gain that peaks at 0.05. Cause: every start-up has an unstable balance between its kick and the core, which an operating point can land on. Fix: bgr_start and coldstart hold the forced-on state in a 30 us transient before they take it; the loop deck is still open.
+
 LDO
 ---
 
@@ -66,6 +70,8 @@ LDO
 **Overshoot at enable.** In the coldstart bench VREG peaks at 1.368 V at ff, 70 C, and a copy enabled from a stiff 1.7 V supply peaks at 1.327 V. Cause: the OTA drives the pass gate down faster than CL settles, and the pass device can only source current, so the excess decays with the load alone (about 33 mV/us). PG stays low meanwhile because pgcomp now also flags VREG above 1.25 V. Fix: a soft start. An extra input device beside the OTA's reference input follows a ramp that a 0.1 uA bias unit charges on a 0.72 pF MIM, so the OTA follows the lower of VREF and the ramp, and the ramp runs on to VRECT, where its device is off and adds no offset. The ramp is reset while EN is low and held at VSS until VREF passes about 0.45 V, for the case of EN tied to VRECT. The coldstart peak fell to 1.245 V at ff, 70 C. The cost is 0.4 to 1.6 us more wake-up and restart time, all well inside 20 us.
 
 **Soft start by filtering VREF.** An RC filter on VREF (600 kohm, 5 pF) left VREG at 0. Cause: VREF is a high-impedance current-times-resistor output that cannot charge a capacitor, and the filter's discharge switch loaded it with about 1 uA while EN was low, so the bandgap never started. Fix: the ramp device above, which draws nothing from VREF.
+
+**A cut that lost the loop at slow.** An LDO with degenerated mirrors and a larger input pair, with pgcomp on NMOS inputs, kept VREG's sigma at about 12 mV (line, tt and fast, 10 samples) and, with the new bandgap, drew about 170 uA during the bgr_start ramp at slow. It was not taken, and VREG's centring and sigma stay open.
 
 Power-good comparator
 ---------------------

@@ -90,7 +90,7 @@ Two commands do all the set-up on a fresh machine:
 | `make harvest` | The main job: synthesises the sequencer and runs the whole circuit at -10 dBm, typical (bench harvest_m10) |
 | `make test` | The tests: pytest on the measurements, then `signoff run signoff/elltag_supply.toml` over every bench, corner and planted fault, then `signoff run signoff/rect_core.toml` on the drawn rectifier core (DRC, LVS, extraction, its row and its layout fault) |
 
-`.ci/run` prints `signoff/pending` and calls `make test`. In the last whole run on a clean clone, the spec check of `signoff/elltag_supply.toml` took 1466 s of wall time on 8 cores, with other simulations sharing the machine, and the whole of `signoff/elltag_supply.toml` about 25 minutes; `signoff run signoff/rect_core.toml` takes about 20 s. That is inside the 30 minutes that CI allows, with little to spare, because 13 rows now run 10 mismatch samples at every corner.
+`.ci/run` prints `signoff/pending` and calls `make test`. The last whole `.ci/run` on a clean clone took 1787 s of wall time on 8 cores (SIGNOFF OPEN for elltag_supply, SIGNOFF PASS for rect_core), with other simulations sharing the machine, so it sits at the 30 minutes that CI allows, because 13 rows now run 10 mismatch samples at every corner.
 
 ## Layout of the repository
 

@@ -24,6 +24,7 @@ SLEEP_DROP_V = 0.2
 STIFF_SETTLE_S = 10e-6
 FORCED_VREF_MIN_V = 0.3
 FORCED_VREG_MIN_V = 1.0
+REGULATED_V = (1.14, 1.26)
 
 
 class BenchError(Exception):
@@ -39,6 +40,14 @@ def _check_vrect(vrect, expected, where):
         raise BenchError("the bench gave no VRECT to check against")
     if abs(vrect - expected) > VRECT_TOLERANCE_V:
         raise BenchError(f"VRECT is {vrect:.4f} V {where}, more than 10 mV from the {expected:.3f} V that the bench sets")
+
+
+def _regulated_vreg(time, vreg, at, where):
+    """VREG averaged over the microsecond before 'at', which must lie inside the 5 % window."""
+    level = measure.average(time, vreg, at - 1e-6, at)
+    if not REGULATED_V[0] <= level <= REGULATED_V[1]:
+        raise BenchError(f"VREG is {level:.4f} V {where}, so the regulator was not regulating")
+    return level
 
 
 def _check_forced(vref):
@@ -91,9 +100,7 @@ def droop(folder, step_at, width, vrect_expected):
     table = _table(folder, "droop.txt")
     time, vreg = column(table, "time"), column(table, "vreg")
     _check_vrect(measure.value_at(time, column(table, "vrect"), step_at), vrect_expected, "before the step")
-    before = measure.average(time, vreg, step_at - 1e-6, step_at)
-    if not REGULATED_V[0] <= before <= REGULATED_V[1]:
-        raise BenchError(f"VREG is {before:.4f} V before the step, so the regulator was not regulating")
+    _regulated_vreg(time, vreg, step_at, "before the step")
     return {"droop_mv": measure.droop(time, vreg, step_at, step_at + width, settle=100e-9) * 1e3}
 
 
@@ -143,9 +150,7 @@ def supply_current(folder, name, at, span, vrect_expected, less_load=False, regu
     table = _table(folder, f"{name}.txt")
     time = column(table, "time")
     if regulated_at is not None:
-        vreg = measure.average(time, column(table, "vreg"), regulated_at - 1e-6, regulated_at)
-        if not REGULATED_V[0] <= vreg <= REGULATED_V[1]:
-            raise BenchError(f"VREG is {vreg:.4f} V at {regulated_at * 1e6:.1f} us, so the regulator was not regulating")
+        _regulated_vreg(time, column(table, "vreg"), regulated_at, f"at {regulated_at * 1e6:.1f} us")
     _check_vrect(measure.average(time, column(table, "vrect"), at - span, at), vrect_expected, f"at {at * 1e6:.1f} us")
     current = measure.average(time, column(table, "ivrect"), at - span, at)
     if less_load:
@@ -239,7 +244,6 @@ def limiter_step(folder, step_at, vrect_expected):
 
 
 EN_PULSES = ((22e-6, 22.051e-6), (45e-6, 46.001e-6), (68e-6, 73.001e-6))
-REGULATED_V = (1.14, 1.26)
 
 
 def en_pulse(folder, vrect_expected):
@@ -249,11 +253,11 @@ def en_pulse(folder, vrect_expected):
     worst = 0.0
     for start, back in EN_PULSES:
         _check_vrect(measure.value_at(time, column(table, "vrect"), start), vrect_expected, f"at {start * 1e6:.0f} us")
-        before = measure.average(time, vreg, start - 1e-6, start)
+        before = _regulated_vreg(time, vreg, start, f"before the pulse at {start * 1e6:.0f} us")
         pg_low, _ = measure.extremes(time, pg, start - 1e-6, start - 0.1e-6)
-        if not REGULATED_V[0] <= before <= REGULATED_V[1] or pg_low < 0.5 * before:
-            raise BenchError(f"VREG is {before:.4f} V with PG down to {pg_low:.3f} V before "
-                             f"the pulse at {start * 1e6:.0f} us, so the run did not reach regulation with PG high")
+        if pg_low < 0.5 * before:
+            raise BenchError(f"PG falls to {pg_low:.3f} V before the pulse at {start * 1e6:.0f} us, "
+                             "so the run did not reach regulation with PG high")
         stop = back + 20e-6
         settle = measure.settle_time(time, vreg, before, 0.02 * before, back, stop)
         power_good = measure.high_time(time, pg, 0.5 * before, back, stop)

@@ -70,3 +70,11 @@ gmid:
 
 clean:
 	rm -rf build
+
+# Bandgap start-up beyond ten samples, outside CI (results in doc/design_log.rst)
+.PHONY: bgr-skew
+bgr-skew: seq layout
+	mkdir -p build/skew
+	$(PYTHON) bench/skew/skew_cells.py --out build/skew
+	signoff sim bench/skew/skew.toml bgr_skew --out build/skew/runs -j 4
+	signoff sim $(CONFIG) bgr_start --corner fast --samples 100 --out build/skew/samples -j 4

@@ -4,7 +4,8 @@
 * Balanced 73 ohm source behind the series inductor, Q = 30.
 * Lm is tuned with Cm on the extracted core (see spice/elltag_supply.spice).
 .param freq = 915e6
-.param va = {sqrt(8 * 73 * 1e-3 * pwr(10, pin_dbm / 10))}
+.param carrier = 1
+.param va = {carrier * sqrt(8 * 73 * 1e-3 * pwr(10, pin_dbm / 10))}
 .param lm = 115n
 .param rlm = {2 * 3.14159265 * freq * lm / 2 / 30}
 VAP ANTP 0 dc 0 sin(0 {va / 2} {freq})
@@ -26,12 +27,13 @@ REN ENS EN 1k
 ILOAD VREG 0 10u
 CPG PG 0 20f
 
-* Preset source for VRECT, open from 1 ps on
+* Preset source for VRECT, open from preset_open on
 * A source rather than .ic holds VRECT, because ngspice's transient fallback
 * for a failed operating point drops .ic values.
+.param preset_open = 1p
 VPRE VPRES 0 {vpreset}
 SPRE VPRES VRECT PRESET 0 preset_switch
-VPRESET PRESET 0 pwl(0 1 1p 0)
+VPRESET PRESET 0 pwl(0 1 {preset_open} 0)
 .model preset_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 * Regulated start state

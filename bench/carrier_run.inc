@@ -1,6 +1,47 @@
 * Carrier run of the harvest decks
+.include $ROOT/bench/held_nodeset_carrier.inc
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* Hold VRECT at the preset for 30 us with the carrier off
+* The operating point alone can land on the bandgap's start-up balance, which
+* the held run leaves. Its last state then steers the carrier run's operating
+* point, and the measurement holds the carrier run's start to it.
+alterparam carrier = 0
+alterparam preset_open = 1
+reset
+save v(xdut.xreg.xbgr.va) v(xdut.xreg.xbgr.vb) v(xdut.xreg.xbgr.pg) v(xdut.xreg.xbgr.od) v(xdut.xreg.xbgr.tail)
++ v(xdut.xreg.xbgr.nt) v(xdut.xreg.xbgr.nb) v(xdut.xreg.xbgr.su) v(xdut.xreg.xbgr.sub) v(xdut.xreg.xbgr.pk)
++ v(xdut.xreg.xbgr.vc) v(xdut.xreg.xbgr.tap) v(xdut.xreg.xbgr.co) v(xdut.xreg.xbgr.fo) v(xdut.xreg.xbgr.tm)
++ v(xdut.xreg.xbgr.td) v(xdut.xreg.xbgr.tdb) v(xdut.xreg.xbgr.sa) v(xdut.xreg.xbgr.sb) v(xdut.xreg.xbgr.so)
++ v(xdut.xreg.xbgr.sla) v(xdut.xreg.xbgr.slb) v(xdut.xreg.xbgr.sp) v(xdut.xreg.xbgr.ct) v(xdut.xreg.xbgr.cma)
++ v(xdut.xreg.xbgr.ft) v(xdut.xreg.xbgr.fma)
++ v(xdut.xreg.xldo.gate) v(xdut.xreg.xldo.left) v(xdut.xreg.xldo.right) v(xdut.xreg.xldo.mirror) v(xdut.xreg.xldo.tail)
++ v(xdut.xreg.xpgc.div) v(xdut.xreg.xpgc.mir) v(xdut.xreg.xpgc.out1) v(xdut.xreg.xpgc.out2) v(xdut.xreg.xpgc.tail)
++ v(xdut.xreg.xpgc.tailo) v(xdut.xreg.xpgc.miro) v(xdut.xreg.xpgc.out1o) v(xdut.xreg.xpgc.ovok) v(xdut.xreg.xpgc.uvok)
++ v(xdut.xreg.vref) v(xdut.xreg.ib_ldo) v(xdut.xreg.ib_cmp) v(xdut.xreg.ref_ok) v(vreg)
+tran 10n 30u 0 10n
+let last = length(time) - 1
+let vref_held = v(xdut.xreg.vref)[last]
+let vreg_held = v(vreg)[last]
+set holdplot = $curplot
+setplot new
+let vref_set = {$holdplot}.vref_held
+let vreg_set = {$holdplot}.vreg_held
+wrdata carrier_settle.txt vref_set vreg_set
+setplot $holdplot
+set bgr = "xdut.xreg.xbgr."
+set ldo = "xdut.xreg.xldo."
+set pgc = "xdut.xreg.xpgc."
+set top = "xdut.xreg."
+.include $ROOT/bench/held_state.inc
+
+* Carrier run, 300 cycles
+alterparam carrier = 1
+alterparam preset_open = 1e-12
+reset
 save v(vrect) v(vreg) v(xdut.xreg.vref) v(xdut.xreg.ldo_en) v(xdut.xreg.ref_ok) @c.xdut.xcs.c1[i] @m.xdut.xreg.xldo.xmpass.msky130_fd_pr__pfet_01v8[id]
 tran 20p 327.87n 0 20p
 let vrect = v(vrect)
@@ -9,7 +50,5 @@ let ldo_en = v(xdut.xreg.ldo_en)
 let ref_ok = v(xdut.xreg.ref_ok)
 let icap = @c.xdut.xcs.c1[i]
 let ipass = @m.xdut.xreg.xldo.xmpass.msky130_fd_pr__pfet_01v8[id]
-set wr_singlescale
-set wr_vecnames
 wrdata carrier.txt vrect vref vreg ldo_en ref_ok icap ipass
 .endc

@@ -5,6 +5,7 @@ elltag_supply limiter clamp at 0 dBm
 .include $ROOT/spice/regulator.spice
 .include $ROOT/build/seq/elltag_seq.spice
 .include $ROOT/bench/carrier.inc
+.nodeset v(xdut.xreg.xbgr.su) = 0 v(xdut.xreg.vref) = 0.6 v(vreg) = 1.2
 
 * Stiff hold of VRECT for the settling run, open in the carrier run
 VHOLD VHOLDS 0 {vpreset}

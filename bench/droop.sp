@@ -40,10 +40,10 @@ let last = length(vpre#branch) - 1
 let vnew = v(vpres)[last] - vpre#branch[last] * v(rval)[last]
 alter vth dc = $&vnew
 
-save v(vrect) v(vreg)
+save v(vrect) v(vreg) v(pg)
 tran 2n 28u 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata droop.txt vrect vreg
+wrdata droop.txt vrect vreg pg
 .endc
 .end

@@ -4,7 +4,6 @@
 .ic v(xdut.xrect.a2) = {0.425 * vpreset} v(xdut.xrect.b2) = {0.425 * vpreset}
 .ic v(xdut.xrect.a3) = {0.675 * vpreset} v(xdut.xrect.b3) = {0.675 * vpreset}
 .ic v(xdut.xrect.a4) = {0.925 * vpreset} v(xdut.xrect.b4) = {0.925 * vpreset}
-.nodeset v(xdut.xreg.xbgr.su) = 0 v(xdut.xreg.vref) = 0.6 v(vreg) = 1.2
 .ic v(xdut.xreg.xseq.ref_seen) = {vpreset} v(xdut.xreg.xseq.xu_ref_seen.a_560_425#) = {vpreset} v(xdut.xreg.xseq.xu_ref_seen.a_711_21#) = 0
 * Soft-start ramp finished
 .ic v(xdut.xreg.xldo.ramp) = {vpreset} v(xdut.xreg.xldo.hold) = 0

@@ -42,12 +42,15 @@ def _check_vrect(vrect, expected, where):
         raise BenchError(f"VRECT is {vrect:.4f} V {where}, more than 10 mV from the {expected:.3f} V that the bench sets")
 
 
-def _regulated_vreg(time, vreg, at, where):
-    """VREG averaged over the microsecond before 'at', which must lie inside the 5 % window."""
-    level = measure.average(time, vreg, at - 1e-6, at)
+def _regulated_level(level, where):
     if not REGULATED_V[0] <= level <= REGULATED_V[1]:
         raise BenchError(f"VREG is {level:.4f} V {where}, so the regulator was not regulating")
     return level
+
+
+def _regulated_vreg(time, vreg, at, where):
+    """VREG averaged over the microsecond before 'at', which must lie inside the 5 % window."""
+    return _regulated_level(measure.average(time, vreg, at - 1e-6, at), where)
 
 
 def _check_forced(vref):
@@ -76,6 +79,7 @@ def carrier(folder, load, vrect_preset, figures, start_reference="run"):
     if start_reference == "settle":
         settle_table = _table(folder, "carrier_settle.txt")
         references = [column(settle_table, "vref_set")[0], column(settle_table, "vreg_set")[0]]
+        _regulated_level(references[1], "at the end of the held run")
     else:
         references = [measure.average(time, values, start, stop) for values in (vref, vreg)]
     for (name, values), settled in zip((("VREF", vref), ("VREG", vreg)), references):
@@ -101,11 +105,28 @@ def droop(folder, step_at, width, vrect_expected):
     time, vreg = column(table, "time"), column(table, "vreg")
     _check_vrect(measure.value_at(time, column(table, "vrect"), step_at), vrect_expected, "before the step")
     _regulated_vreg(time, vreg, step_at, "before the step")
-    return {"droop_mv": measure.droop(time, vreg, step_at, step_at + width, settle=100e-9) * 1e3}
+    pg = column(table, "pg")
+    low = min(p - 0.5 * v for t, p, v in zip(time, pg, vreg) if step_at - 1e-6 <= t <= step_at + width + 1e-6)
+    return {"droop_mv": measure.droop(time, vreg, step_at, step_at + width, settle=100e-9) * 1e3,
+            "pg_high": 1 if low > 0 else 0}
 
 
-def loop(folder):
-    """Phase margin from the loop gain that the deck computed by Tian's method."""
+def loop(folder, woken=False):
+    """Phase margin from the loop gain that the deck computed by Tian's method.
+
+    With woken, the AC runs' operating point must match, within 1 mV, the
+    state that the same die reached when it woke from EN low.
+    """
+    if woken:
+        start = _table(folder, "loop_start.txt")
+        if column(start, "en_first")[0] > 0.1:
+            raise BenchError("the woken run does not start with EN low")
+        _regulated_level(column(start, "vreg_woken")[0], "at the end of the woken run")
+        for name in ("vref", "vreg"):
+            operating, woken_value = column(start, f"{name}_op")[0], column(start, f"{name}_woken")[0]
+            if abs(operating - woken_value) > START_TOLERANCE_V:
+                raise BenchError(f"the AC operating point has {name.upper()} = {operating:.5f} V, "
+                                 f"{abs(operating - woken_value) * 1e3:.2f} mV from the woken {woken_value:.5f} V")
     table = _table(folder, "loop.txt")
     gain = [complex(re, im) for re, im in zip(column(table, "tre"), column(table, "tim"))]
     margin, unity = measure.phase_margin(column(table, "frequency"), gain)
@@ -169,12 +190,34 @@ def bgr_start(folder, at, vrect_expected):
     return {"vref_err_pct": abs(vref - forced) / forced * 100}
 
 
-def line(folder):
-    """VREG over the four load and VRECT windows of the line deck."""
+HOLD_SUPPLIES = (1.45, 1.95)
+
+
+def bgr_hold(folder, at):
+    """Worst VREF error at 'at' after release from the kick state, against the forced-on point."""
+    errors = []
+    for supply in HOLD_SUPPLIES:
+        table = _table(folder, f"bgr_hold_{supply:.2f}")
+        time, vrect = column(table, "time"), column(table, "vrect")
+        _check_vrect(measure.value_at(time, vrect, at), supply, f"at {at * 1e6:.1f} us")
+        if column(table, "kick")[0] < 0.5 * vrect[0]:
+            raise BenchError(f"the release at {supply:.2f} V does not start with the kick on")
+        forced = column(table, "vref_forced")[0]
+        _check_forced(forced)
+        vref = measure.value_at(time, column(table, "vref"), at)
+        errors.append(abs(vref - forced) / forced * 100)
+    return {"vref_err_pct": max(errors)}
+
+
+LINE_WINDOWS = ((6e-6, 1.45), (14e-6, 1.45), (26e-6, 1.95), (34e-6, 1.95))
+
+
+def line(folder, offset):
+    """VREG over the four load and VRECT windows of the line deck, which start at offset."""
     table = _table(folder, "line.txt")
     time, vreg, vrect = column(table, "time"), column(table, "vreg"), column(table, "vrect")
     lows, highs = [], []
-    for start, supply in ((6e-6, 1.45), (14e-6, 1.45), (26e-6, 1.95), (34e-6, 1.95)):
+    for start, supply in ((offset + at, supply) for at, supply in LINE_WINDOWS):
         _check_vrect(measure.average(time, vrect, start, start + 2e-6), supply, f"from {start * 1e6:.0f} us")
         low, high = measure.extremes(time, vreg, start, start + 2e-6)
         lows.append(low)
@@ -182,15 +225,18 @@ def line(folder):
     return {"vreg_min_v": min(lows), "vreg_max_v": max(highs)}
 
 
-def brownout(folder, vrect_expected):
-    """VREG at the moment PG falls while VRECT sinks."""
+def brownout(folder, vrect_expected, fall_at):
+    """VREG at the moment PG falls while VRECT sinks from fall_at on."""
     table = _table(folder, "brownout.txt")
     time, vreg, pg = column(table, "time"), column(table, "vreg"), column(table, "pg")
-    _check_vrect(measure.value_at(time, column(table, "vrect"), 4e-6), vrect_expected, "at 4 us")
-    if measure.value_at(time, pg, 4e-6) < 0.5 * measure.value_at(time, vreg, 4e-6):
-        raise BenchError("PG is low at 4 us, before VRECT starts to fall")
+    check_at = fall_at - 1e-6
+    where = f"at {check_at * 1e6:.0f} us"
+    _check_vrect(measure.value_at(time, column(table, "vrect"), check_at), vrect_expected, where)
+    _regulated_vreg(time, vreg, check_at, where)
+    if measure.value_at(time, pg, check_at) < 0.5 * measure.value_at(time, vreg, check_at):
+        raise BenchError(f"PG is low {where}, before VRECT starts to fall")
     margin = [p - 0.5 * v for p, v in zip(pg, vreg)]
-    fall = measure.crossing(time, margin, 0.0, 4e-6, rising=False)
+    fall = measure.crossing(time, margin, 0.0, check_at, rising=False)
     return {"vreg_at_pg_fall_v": measure.value_at(time, vreg, fall)}
 
 
@@ -289,6 +335,7 @@ def main(argv=None):
     parser.add_argument("--regulated-at", type=float)
     parser.add_argument("--figures", default="icap_ua,vreg_min_v,vreg_max_v")
     parser.add_argument("--start", choices=["run", "settle"], default="run")
+    parser.add_argument("--woken", action="store_true")
     args = parser.parse_args(argv)
 
     print(f"post: measuring {args.bench} in {args.dir}", file=sys.stderr)
@@ -298,7 +345,7 @@ def main(argv=None):
         elif args.bench == "droop":
             figures = droop(args.dir, args.at, args.width, args.vdd)
         elif args.bench == "loop":
-            figures = loop(args.dir)
+            figures = loop(args.dir, args.woken)
         elif args.bench == "wakeup":
             figures = wakeup(args.dir, args.at, args.preset)
         elif args.bench == "sleep":
@@ -310,9 +357,9 @@ def main(argv=None):
         elif args.bench == "limiter_leak":
             figures = {"ilim_ua": supply_current(args.dir, "limiter_leak", args.at, 1e-6, args.preset) * 1e6}
         elif args.bench == "line":
-            figures = line(args.dir)
+            figures = line(args.dir, args.at)
         elif args.bench == "brownout":
-            figures = brownout(args.dir, args.preset)
+            figures = brownout(args.dir, args.preset, args.at)
         elif args.bench == "rect":
             figures = rect(args.dir, args.preset - 0.05, args.preset + 0.05)
         elif args.bench == "coldstart":
@@ -321,6 +368,8 @@ def main(argv=None):
             figures = limiter_step(args.dir, args.at, args.preset)
         elif args.bench == "en_pulse":
             figures = en_pulse(args.dir, args.vdd)
+        elif args.bench == "bgr_hold":
+            figures = bgr_hold(args.dir, args.at)
         elif args.bench == "bgr_start":
             figures = bgr_start(args.dir, args.at, args.preset)
         elif args.bench == "rect_output":

@@ -98,23 +98,34 @@ def test_reader_rejects_nan_and_short_rows(tmp_path):
 def test_droop_figure(tmp_path, capsys):
     time = [index * 1e-9 for index in range(10001)]
     vreg = [1.2 - (0.042 * (1 - math.exp(-(t - 2e-6) / 0.2e-6)) * math.exp(-(t - 2e-6) / 2e-6) if t >= 2e-6 else 0) for t in time]
-    write(tmp_path, "droop.txt", {"time": time, "vrect": [1.7] * len(time), "vreg": vreg})
+    write(tmp_path, "droop.txt", {"time": time, "vrect": [1.7] * len(time), "vreg": vreg, "pg": vreg})
     code, figures = run(tmp_path, capsys, ["droop", "--at", "2e-6", "--vdd", "1.7"])
     peak = max(1.2 - v for v in vreg)
     assert code == 0
     assert figures["droop_mv"] == pytest.approx(peak * 1e3, rel=1e-3)
+    assert figures["pg_high"] == 1
+
+
+@pytest.mark.parametrize("low_from", [2.5e-6, 7.5e-6])
+def test_droop_pg_falling_in_the_step_window(tmp_path, capsys, low_from):
+    time = [index * 1e-9 for index in range(10001)]
+    pg = [0.0 if low_from <= t <= low_from + 0.2e-6 else 1.2 for t in time]
+    write(tmp_path, "droop.txt", {"time": time, "vrect": [1.7] * len(time), "vreg": [1.2] * len(time), "pg": pg})
+    code, figures = run(tmp_path, capsys, ["droop", "--at", "2e-6", "--vdd", "1.7"])
+    assert code == 0
+    assert figures["pg_high"] == 0
 
 
 def test_droop_from_an_unregulated_start_fails(tmp_path, capsys):
     time = [index * 1e-9 for index in range(10001)]
-    write(tmp_path, "droop.txt", {"time": time, "vrect": [1.7] * len(time), "vreg": [0.6] * len(time)})
+    write(tmp_path, "droop.txt", {"time": time, "vrect": [1.7] * len(time), "vreg": [0.6] * len(time), "pg": [0.6] * len(time)})
     code, figures = run(tmp_path, capsys, ["droop", "--at", "2e-6", "--vdd", "1.7"])
     assert code == 1 and figures == {}
 
 
 def test_droop_without_vdd_fails(tmp_path, capsys):
     time = [index * 1e-9 for index in range(101)]
-    write(tmp_path, "droop.txt", {"time": time, "vrect": [1.7] * 101, "vreg": [1.2] * 101})
+    write(tmp_path, "droop.txt", {"time": time, "vrect": [1.7] * 101, "vreg": [1.2] * 101, "pg": [1.2] * 101})
     code, figures = run(tmp_path, capsys, ["droop", "--at", "2e-8", "--vdd", "nan"])
     assert code == 1 and figures == {}
 
@@ -183,23 +194,37 @@ def test_bgr_start_rejects_forced_point_that_is_off(tmp_path, capsys):
     assert code == 1 and figures == {}
 
 
-def line_columns(levels):
-    time = [index * 20e-9 for index in range(1801)]
-    vrect = [1.45 if t < 16e-6 else min(1.95, 1.45 + (t - 16e-6) / 4e-6 * 0.5) for t in time]
+def line_columns(levels, offset=0.0):
+    time = [index * 20e-9 for index in range(1801 + int(round(offset / 20e-9)))]
+    vrect = [1.45 if t < offset + 16e-6 else min(1.95, 1.45 + (t - offset - 16e-6) / 4e-6 * 0.5) for t in time]
     vreg = []
     for t in time:
-        window = min(3, int(t // 8e-6)) if t < 32e-6 else 3
-        vreg.append(levels[window])
+        window = min(3, max(0, int((t - offset) // 8e-6))) if t < offset + 32e-6 else 3
+        vreg.append(levels[window] if t >= offset else 0.3)
     return {"time": time, "vrect": vrect, "vreg": vreg}
 
 
 @pytest.mark.parametrize("levels", [(1.20, 1.19, 1.23, 1.21), (1.23, 1.21, 1.20, 1.19)])
 def test_line_picks_lowest_and_highest_window(tmp_path, capsys, levels):
     write(tmp_path, "line.txt", line_columns(levels))
-    code, figures = run(tmp_path, capsys, ["line"])
+    code, figures = run(tmp_path, capsys, ["line", "--at", "0"])
     assert code == 0
     assert figures["vreg_min_v"] == pytest.approx(1.19)
     assert figures["vreg_max_v"] == pytest.approx(1.23)
+
+
+def test_line_windows_follow_the_wake_up_offset(tmp_path, capsys):
+    write(tmp_path, "line.txt", line_columns((1.20, 1.19, 1.23, 1.21), offset=20e-6))
+    code, figures = run(tmp_path, capsys, ["line", "--at", "20e-6"])
+    assert code == 0
+    assert figures["vreg_min_v"] == pytest.approx(1.19)
+    assert figures["vreg_max_v"] == pytest.approx(1.23)
+
+
+def test_line_windows_off_the_supply_steps_fail(tmp_path, capsys):
+    write(tmp_path, "line.txt", line_columns((1.20, 1.19, 1.23, 1.21), offset=20e-6))
+    code, figures = run(tmp_path, capsys, ["line", "--at", "0"])
+    assert code == 1 and figures == {}
 
 
 def test_brownout_reads_vreg_when_pg_falls(tmp_path, capsys):
@@ -208,7 +233,7 @@ def test_brownout_reads_vreg_when_pg_falls(tmp_path, capsys):
     vreg = [min(1.2, v - 0.15) for v in vrect]
     pg = [v if t < 30e-6 else 0.0 for t, v in zip(time, vreg)]
     write(tmp_path, "brownout.txt", {"time": time, "vrect": vrect, "vreg": vreg, "pg": pg})
-    code, figures = run(tmp_path, capsys, ["brownout", "--preset", "1.45"])
+    code, figures = run(tmp_path, capsys, ["brownout", "--preset", "1.45", "--at", "5e-6"])
     assert code == 0
     assert figures["vreg_at_pg_fall_v"] == pytest.approx(1.45 - 25 / 50 * 0.45 - 0.15, abs=2e-3)
 
@@ -216,7 +241,17 @@ def test_brownout_reads_vreg_when_pg_falls(tmp_path, capsys):
 def test_brownout_without_pg_fall_fails(tmp_path, capsys):
     time = [index * 10e-9 for index in range(5501)]
     write(tmp_path, "brownout.txt", {"time": time, "vrect": [1.45] * 5501, "vreg": [1.2] * 5501, "pg": [1.2] * 5501})
-    code, figures = run(tmp_path, capsys, ["brownout", "--preset", "1.45"])
+    code, figures = run(tmp_path, capsys, ["brownout", "--preset", "1.45", "--at", "5e-6"])
+    assert code == 1 and figures == {}
+
+
+def test_brownout_before_regulation_fails(tmp_path, capsys):
+    time = [index * 10e-9 for index in range(5501)]
+    vrect = [1.45 if t < 5e-6 else 1.45 - (t - 5e-6) / 50e-6 * 0.45 for t in time]
+    vreg = [0.4] * 5501
+    pg = [0.0] * 5501
+    write(tmp_path, "brownout.txt", {"time": time, "vrect": vrect, "vreg": vreg, "pg": pg})
+    code, figures = run(tmp_path, capsys, ["brownout", "--preset", "1.45", "--at", "5e-6"])
     assert code == 1 and figures == {}
 
 
@@ -393,4 +428,57 @@ def test_rect_output_missing_or_garbled_file_fails(tmp_path, capsys):
     assert code == 1 and figures == {}
     shutil.copy(os.path.join(CASES, "carrier_garbled.txt"), tmp_path / "rect_output.txt")
     code, figures = run(tmp_path, capsys, ["rect_output", "--preset", "1.45"])
+    assert code == 1 and figures == {}
+
+
+def write_hold(folder, supply, vref_end, forced=0.6, kick_start=None):
+    time = [index * 0.1e-6 for index in range(506)]
+    vref = [0.55 + (vref_end - 0.55) * min(1.0, t / 5e-6) for t in time]
+    kick = [supply if kick_start is None else kick_start] + [0.0] * (len(time) - 1)
+    write(folder, f"bgr_hold_{supply:.2f}", {"time": time, "vrect": [supply] * len(time), "vref": vref,
+                                            "kick": kick, "vref_forced": [forced] * len(time)})
+
+
+@pytest.mark.parametrize("ends", [(0.606, 0.597), (0.597, 0.606)])
+def test_bgr_hold_takes_the_worse_supply(tmp_path, capsys, ends):
+    for supply, vref_end in zip((1.45, 1.95), ends):
+        write_hold(tmp_path, supply, vref_end)
+    code, figures = run(tmp_path, capsys, ["bgr_hold", "--at", "50e-6"])
+    assert code == 0
+    assert figures["vref_err_pct"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_bgr_hold_without_the_kick_fails(tmp_path, capsys):
+    write_hold(tmp_path, 1.45, 0.6, kick_start=0.0)
+    write_hold(tmp_path, 1.95, 0.6)
+    code, figures = run(tmp_path, capsys, ["bgr_hold", "--at", "50e-6"])
+    assert code == 1 and figures == {}
+
+
+def test_bgr_hold_with_one_supply_missing_fails(tmp_path, capsys):
+    write_hold(tmp_path, 1.45, 0.6)
+    code, figures = run(tmp_path, capsys, ["bgr_hold", "--at", "50e-6"])
+    assert code == 1 and figures == {}
+
+
+def write_loop(folder, vreg_op=1.2, vreg_woken=1.2, en_first=0.0):
+    frequency = [10 ** (2 + index / 40) for index in range(241)]
+    gain = [4 / (1 + 1j * f / 1e4) / (1 + 1j * f / 1e6) for f in frequency]
+    write(folder, "loop.txt", {"frequency": frequency, "tre": [g.real for g in gain], "tim": [g.imag for g in gain]})
+    write(folder, "loop_start.txt", {"vref": [0.6], "vref_op": [0.6], "vreg_op": [vreg_op], "vref_woken": [0.6],
+                                     "vreg_woken": [vreg_woken], "en_first": [en_first]})
+
+
+def test_loop_from_the_woken_state(tmp_path, capsys):
+    write_loop(tmp_path, vreg_op=1.2004)
+    code, figures = run(tmp_path, capsys, ["loop", "--woken"])
+    assert code == 0
+    assert "pm_deg" in figures and "ugf_khz" in figures
+
+
+@pytest.mark.parametrize("change", [{"vreg_op": 1.2015}, {"vreg_op": 1.1985}, {"vreg_op": 0.3, "vreg_woken": 0.3},
+                                    {"en_first": 1.7}])
+def test_loop_from_a_wrong_start_fails(tmp_path, capsys, change):
+    write_loop(tmp_path, **change)
+    code, figures = run(tmp_path, capsys, ["loop", "--woken"])
     assert code == 1 and figures == {}

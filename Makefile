@@ -78,3 +78,9 @@ bgr-skew: seq layout
 	$(PYTHON) bench/skew/skew_cells.py --out build/skew
 	signoff sim bench/skew/skew.toml bgr_skew --out build/skew/runs -j 4
 	signoff sim $(CONFIG) bgr_start --corner fast --samples 100 --out build/skew/samples -j 4
+
+# VREG spread over 100 samples at typical and fast, outside CI (results in doc/design_log.rst)
+.PHONY: vreg-spread
+vreg-spread: seq layout
+	signoff sim $(CONFIG) line --corner tt,fast --samples 100 --out build/vreg_spread -j 6
+	$(PYTHON) -m elltag.spread build/vreg_spread/spec/values.csv line_vreg_min line_vreg_max

@@ -110,6 +110,10 @@ Benches
 
 **Forced-on starts that hold the bandgap off.** en_pulse, sleep and quiescent started from an operating point steered on by .nodeset, and on some mismatch samples it held the bandgap at VREF 0.41 V. A stuck sleep or quiescent start gives a low current, which is a false pass. Fix: these decks start from the EN-low operating point, wake the regulator during the run, and their measurements give no figure unless VREG is regulating (and, for en_pulse, PG is high) before the part that they judge.
 
+**Carrier start from an operating point.** Even with the new start-up, 4 of 30 harvest_m8 runs gave no figure: fast sample 1 began at VREF 0.18 V, and three typical samples began 1.4 to 1.8 mV from the level that the run settled to. Cause: the operating point with partial .nodeset values landed on a state of the bandgap that a transient leaves, or a little off the true one. Fix: the harvest decks first hold VRECT at the preset with the carrier off for 30 us, so the start-up releases any wrong state, then steer the carrier run's operating point with .nodeset values of about 45 regulator nodes taken from the end of that held run (`bench/held_state.inc`). The start check compares t = 0 with the held state, which must be regulating. `signoff sim signoff/elltag_supply.toml harvest_m8 --corner fast --samples 10` then gave a figure in all 10 runs (22.76 to 23.09 uA, VREG 1.2130 to 1.2460 V), and the typical samples all started within 0.1 mV.
+
+**Regulator benches from an ambiguous operating point.** line and brownout started from an operating point with EN high, which on slow sample 5 put VREG at -0.62 V, and the loop deck at slow and 30 uA found an operating point whose loop gain peaked at 0.052. Fix: line and brownout start from EN low, wake the regulator during the run and measure from 20 us on, and brownout gives no figure unless VREG is regulating before VRECT falls. The loop deck wakes the same die from EN low with VRECT held at vdd, steers the AC runs' operating point with the woken state, and gives no figure unless that operating point lies within 1 mV of it. `signoff sim signoff/elltag_supply.toml loop --corner slow` then gave 62.9 to 68.8 degrees at 10, 20 and 30 uA.
+
 Limiter
 -------
 

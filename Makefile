@@ -70,3 +70,12 @@ gmid:
 
 clean:
 	rm -rf build
+
+# Sequencer logic bench and OpenROAD flow
+.PHONY: seq-tb seq-flow
+
+seq-tb:
+	tb/seq_tb.sh
+
+seq-flow:
+	$(PYTHON) flow/seq_flow.py

@@ -10,6 +10,8 @@ export SDC_FILE = $(SEQ_ROOT)/flow/elltag_seq.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # Corners
+# The kit has no Liberty at 0 C or 70 C, so each corner takes the nearest library on its harder side.
+# ss at -40 C and 1.44 V is slower here than ss at 100 C and 1.40 V, and ff at -40 C and 1.95 V is the fastest.
 LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v44.lib

@@ -66,6 +66,35 @@ rect_core is drawn by `layout/rect_core.py` (3906 um2, 42.25 x 92.45 um). Each s
 
 ![rect_core layout](doc/rect_core_layout.png)
 
+## Sequencer checks
+
+The sequencer is checked by two command benches of `signoff/elltag_supply.toml`, which you can also run alone with `make seq-tb` and `make seq-flow`.
+
+seq_tb (`tb/seq_tb.sh`) compiles `tb/seq_tb.sv`, the behavioural model of the analog blocks in `tb/seq_analog_model.sv` and `rtl/elltag_seq.sv` in Icarus, with the kit's functional model of the REF_SEEN latch. The model gives REF_OK 8 us after bgr_en while VRECT has headroom, ramps VREG while ldo_en is high, discharges it while dis is high, and raises PG_RAW inside the window of pgcomp. The testbench counts every failed check and prints `failures` and `unknown_outputs`. It exits non-zero when a file is missing, the compilation fails or either figure is not printed.
+
+| Case | Stimulus | Checked |
+|---|---|---|
+| Reset test | EN low at power-up with REF_OK and PG_RAW unknown, and again after power-down with both forced unknown | Every output is 0 or 1, and REF_SEEN is clear |
+| Cold start | VRECT from 0 to 1.7 V in 20 us, EN tied to VRECT | ldo_en and PG stay low until REF_OK, then the LDO starts and PG rises |
+| Field gap | VRECT sags to 1.25 V for 3 us, so REF_OK dips while PG_RAW stays high | ldo_en holds, PG is low during the dip and returns |
+| Brown-out | VRECT from 1.7 to 1.0 V in 40 us, then back | PG falls with VREG above 1.14 V, and the regulator restarts |
+| EN low pulses | 1 ns, 10 ns, 50 ns, 100 ns, 1 us, 5 us and 10 us from a 1.2 V host | After REF_OK returns, ldo_en and PG are high and dis is low |
+| Overvoltage | VREG set to 1.28 V | PG_RAW and PG are low above the window and return inside it |
+| Power-down | EN low | ldo_en falls, dis rises after it, PG is low and VREG is discharged |
+| VRECT collapse | VRECT from 1.7 V to 0 in 2 us, EN tied to VRECT | PG falls with VREG above 1.14 V, and the outputs end in the power-down state |
+
+Throughout the run, the testbench also fails any moment at which an output is unknown, ldo_en and dis are high together, or PG is high without EN_H, REF_OK, PG_RAW and ldo_en.
+
+seq_flow (`flow/seq_flow.py`) runs the stock OpenROAD-flow-scripts under `$FLOW_HOME` on sky130hd in `build/seq_flow`, with `flow/config.mk` and `flow/elltag_seq.sdc`, then KLayout's DRC, and then OpenSTA on the routed and extracted design, once for each corner with only that corner's Liberty loaded. The SDC times every input-to-output path against a virtual clock of 50 ns and takes REF_OK as the clock of the REF_SEEN latch. The script fails when one of the eight input-to-output pairs is not timed for setup and hold, a report is missing, or a timing exception has no written reason. It prints the figures below.
+
+| Figure | Meaning |
+|---|---|
+| `violations` | Detailed-routing DRC, KLayout DRC and antenna violations, summed |
+| `setup_slack_slow_ns`, `hold_slack_slow_ns` | Worst slacks with sky130_fd_sc_hd__ss_n40C_1v44 and a 5 % derate |
+| `setup_slack_fast_ns`, `hold_slack_fast_ns` | Worst slacks with sky130_fd_sc_hd__ff_n40C_1v95 and a 5 % derate |
+
+Run alone with `signoff sim signoff/elltag_supply.toml seq_tb --corner tt` (9 s), seq_tb gives 0 failures and 0 unknown outputs. Run the same way (141 s), seq_flow gives 0 violations, setup and hold slacks of 25.24 and 3.39 ns at slow, and 29.04 and 1.14 ns at fast. With the planted fault `tests/faults/seq_pg_without_ref_ok.patch`, seq_tb counts 5 failures. These figures are not yet from a whole `.ci/run`, so the results table above does not show them.
+
 ## Pins
 
 | Pin | Direction | Domain | Description |
@@ -81,7 +110,7 @@ EN must be driven from something that is powered while VREG is off (a host, a te
 
 ## Set-up and use
 
-The project needs the machine's ngspice, Yosys with read_slang, Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 and the sign-off command `signoff`. The Makefile installs pytest and gdstk into `build/venv` from PyPI. `signoff` is the project's sign-off tool: it runs the benches at the typical, slow and fast corners and judges every figure against the locked limits in `signoff/elltag_supply.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which CI prints.
+The project needs the machine's ngspice, Yosys with read_slang, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 and the sign-off command `signoff`. The Makefile installs pytest and gdstk into `build/venv` from PyPI. `signoff` is the project's sign-off tool: it runs the benches at the typical, slow and fast corners and judges every figure against the locked limits in `signoff/elltag_supply.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which CI prints.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -98,6 +127,8 @@ Two commands do all the set-up on a fresh machine:
 |---|---|
 | `spice/` | One block a file: rect_core, limiter, bandgap, ldo, pgcomp, enbuf, and the levels above (regulator, elltag_supply) |
 | `rtl/`, `syn/` | The sequencer's SystemVerilog, its Yosys script and the writer of its SPICE netlist |
+| `tb/` | The sequencer's Icarus testbench, its analog model and its run script |
+| `flow/` | The sequencer's OpenROAD flow configuration, SDC, STA script and run script |
 | `bench/` | ngspice decks, one for each bench of `signoff/elltag_supply.toml` |
 | `elltag/` | Python measurements that run as each deck's post script |
 | `design/` | The gm/ID generator and the tables it writes |

@@ -15,6 +15,8 @@ module seq_tb;
   bit armed = 1'b0;
   bit hold_ldo = 1'b0;
   realtime ldo_fall_ns = -1.0;
+  realtime dis_rise_ns = -1.0;
+  realtime power_down_ns;
   realtime limit_ns;
 
   // Count and report a failed check
@@ -99,7 +101,10 @@ module seq_tb;
 
   // Order the power-down edges
   always @(negedge ldo_en) ldo_fall_ns = $realtime;
-  always @(posedge dis) if (armed) check(ldo_en === 1'b0, "dis rose before ldo_en fell");
+  always @(posedge dis) begin
+    dis_rise_ns = $realtime;
+    if (armed) check(ldo_en === 1'b0, "dis rose before ldo_en fell");
+  end
 
   // Stop a bench that hangs
   initial begin
@@ -200,12 +205,13 @@ module seq_tb;
 
     // Power-down, EN low from the host
     $display("seq_tb: power-down, EN low");
+    power_down_ns = $realtime;
     model.en_drive = 1'b0;
     #1;
     check(ldo_en === 1'b0, "power-down: ldo_en still high 1 ns after EN");
     check(dis === 1'b1, "power-down: dis not high 1 ns after EN");
     check(pg === 1'b0, "power-down: PG still high");
-    check(ldo_fall_ns >= 0.0 && ldo_fall_ns <= $realtime, "power-down: ldo_en fall not seen");
+    check(ldo_fall_ns >= power_down_ns && dis_rise_ns >= ldo_fall_ns, "power-down: dis rose before ldo_en fell");
     #5000;
     check(model.vreg < 0.1, $sformatf("power-down: VREG %0.3f V, not discharged 5 us after EN", model.vreg));
     check(ref_ok === 1'b0, "power-down: REF_OK still high with the bandgap off");

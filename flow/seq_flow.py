@@ -74,6 +74,12 @@ def flow_variable(flow_home, name):
     return match.group(1).split()
 
 
+def check_latch(netlist):
+    """Fail unless the hand-placed REF_SEEN latch is still the kit's reset latch."""
+    if not re.search(r"^\s*sky130_fd_sc_hd__dlrtp_1\s+u_ref_seen\s*\(", netlist, re.M):
+        raise FlowError("the final netlist has no sky130_fd_sc_hd__dlrtp_1 u_ref_seen")
+
+
 def need(path):
     if not path.is_file():
         raise FlowError(f"report {path.relative_to(ROOT)} is missing")
@@ -137,6 +143,10 @@ def main():
         make(flow_home, stage, log)
     results = Path(flow_variable(flow_home, "RESULTS_DIR")[0])
     reports = Path(flow_variable(flow_home, "REPORTS_DIR")[0])
+
+    # Check that the flow kept the REF_SEEN latch
+    check_latch(need(results / "6_final.v").read_text())
+    say("6_final.v keeps u_ref_seen as sky130_fd_sc_hd__dlrtp_1")
 
     # Count routing and layout violations
     route_text = need(reports / "5_route_drc.rpt").read_text()

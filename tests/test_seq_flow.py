@@ -62,3 +62,13 @@ def test_missing_derate_fails(tmp_path):
     sdc.write_text("set_timing_derate -late 1.05\n")
     with pytest.raises(seq_flow.FlowError, match="derate"):
         seq_flow.check_exceptions(sdc)
+
+
+# Find the hand-placed latch
+def test_latch_is_found():
+    seq_flow.check_latch(" sky130_fd_sc_hd__dlrtp_1 u_ref_seen (.D(net),\n")
+
+
+def test_replaced_latch_fails():
+    with pytest.raises(seq_flow.FlowError, match="u_ref_seen"):
+        seq_flow.check_latch(" sky130_fd_sc_hd__dlxtp_1 u_ref_seen (.D(net),\n")

@@ -93,7 +93,7 @@ seq_flow (`flow/seq_flow.py`) runs the stock OpenROAD-flow-scripts under `$FLOW_
 | `setup_slack_slow_ns`, `hold_slack_slow_ns` | Worst slacks with sky130_fd_sc_hd__ss_n40C_1v44 and a 5 % derate |
 | `setup_slack_fast_ns`, `hold_slack_fast_ns` | Worst slacks with sky130_fd_sc_hd__ff_n40C_1v95 and a 5 % derate |
 
-Run alone with `signoff sim signoff/elltag_supply.toml seq_tb --corner tt` (9 s), seq_tb gives 0 failures and 0 unknown outputs. Run the same way (141 s), seq_flow gives 0 violations, setup and hold slacks of 25.24 and 3.39 ns at slow, and 29.04 and 1.14 ns at fast. With the planted fault `tests/faults/seq_pg_without_ref_ok.patch`, seq_tb counts 5 failures. These figures are not yet from a whole `.ci/run`, so the results table above does not show them.
+Run alone with `signoff sim signoff/elltag_supply.toml seq_tb --corner tt` (6 s), seq_tb gives 0 failures and 0 unknown outputs. Run the same way (126 s), seq_flow gives 0 violations, setup and hold slacks of 25.24 and 3.39 ns at slow, and 29.04 and 1.14 ns at fast. With the planted fault `tests/faults/seq_pg_without_ref_ok.patch`, seq_tb counts 5 failures. These figures are not yet from a whole `.ci/run`, so the results table above does not show them.
 
 ## Pins
 

@@ -84,3 +84,12 @@ bgr-skew: seq layout
 vreg-spread: seq layout
 	signoff sim $(CONFIG) line --corner tt,fast --samples 100 --out build/vreg_spread -j 6
 	$(PYTHON) -m elltag.spread build/vreg_spread/spec/values.csv line_vreg_min line_vreg_max
+
+# Sequencer logic bench and OpenROAD flow
+.PHONY: seq-tb seq-flow
+
+seq-tb:
+	tb/seq_tb.sh
+
+seq-flow:
+	$(PYTHON) flow/seq_flow.py

@@ -19,8 +19,9 @@ RLN LN2 RFN {rlm}
 
 XDUT RFP RFN VRECT VREG EN PG 0 elltag_supply
 
-* EN from a 1.2 V logic driver
-VEN ENS 0 {ven}
+* EN from a 1.2 V logic driver, rising at 1 us in a held run
+.param en_start = 1
+VEN ENS 0 dc {ven} pwl(0 {en_start * ven} 1u {ven})
 REN ENS EN 1k
 
 * Tag logic, 10 uA

@@ -5,12 +5,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Hold VRECT at the preset for 30 us with the carrier off
-* The operating point alone can land on the bandgap's start-up balance, which
-* the held run leaves. Its last state then steers the carrier run's operating
-* point, and the measurement holds the carrier run's start to it.
+* Wake the regulator from EN low with VRECT held at the preset and the carrier off
+* An operating point with EN high can land on a state of the bandgap that is
+* not the regulated one. The woken state then steers the carrier run's
+* operating point, and the measurement holds the carrier run's start to it.
 alterparam carrier = 0
 alterparam preset_open = 1
+alterparam en_start = 0
 reset
 save v(xdut.xreg.xbgr.va) v(xdut.xreg.xbgr.vb) v(xdut.xreg.xbgr.pg) v(xdut.xreg.xbgr.od) v(xdut.xreg.xbgr.tail)
 + v(xdut.xreg.xbgr.nt) v(xdut.xreg.xbgr.nb) v(xdut.xreg.xbgr.su) v(xdut.xreg.xbgr.sub) v(xdut.xreg.xbgr.pk)
@@ -41,6 +42,7 @@ set top = "xdut.xreg."
 * Carrier run, 300 cycles
 alterparam carrier = 1
 alterparam preset_open = 1e-12
+alterparam en_start = 1
 reset
 save v(vrect) v(vreg) v(xdut.xreg.vref) v(xdut.xreg.ldo_en) v(xdut.xreg.ref_ok) @c.xdut.xcs.c1[i] @m.xdut.xreg.xldo.xmpass.msky130_fd_pr__pfet_01v8[id]
 tran 20p 327.87n 0 20p

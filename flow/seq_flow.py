@@ -74,10 +74,14 @@ def flow_variable(flow_home, name):
     return match.group(1).split()
 
 
+HAND_PLACED = (("sky130_fd_sc_hd__dlrtp_1", "u_ref_seen"), ("sky130_fd_sc_hd__nor2_1", "u_dis"))
+
+
 def check_latch(netlist):
-    """Fail unless the hand-placed REF_SEEN latch is still the kit's reset latch."""
-    if not re.search(r"^\s*sky130_fd_sc_hd__dlrtp_1\s+u_ref_seen\s*\(", netlist, re.M):
-        raise FlowError("the final netlist has no sky130_fd_sc_hd__dlrtp_1 u_ref_seen")
+    """Fail unless the hand-placed REF_SEEN latch and dis gate are still the kit's cells."""
+    for cell, instance in HAND_PLACED:
+        if not re.search(rf"^\s*{cell}\s+{instance}\s*\(", netlist, re.M):
+            raise FlowError(f"the final netlist has no {cell} {instance}")
 
 
 def need(path):
@@ -146,7 +150,7 @@ def main():
 
     # Check that the flow kept the REF_SEEN latch
     check_latch(need(results / "6_final.v").read_text())
-    say("6_final.v keeps u_ref_seen as sky130_fd_sc_hd__dlrtp_1")
+    say("6_final.v keeps u_ref_seen as sky130_fd_sc_hd__dlrtp_1 and u_dis as sky130_fd_sc_hd__nor2_1")
 
     # Count routing and layout violations
     route_text = need(reports / "5_route_drc.rpt").read_text()

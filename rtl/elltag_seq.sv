@@ -26,7 +26,15 @@ module elltag_seq (
   assign bgr_en = en_h;
   assign cmp_en = en_h;
   assign ldo_en = en_h & ref_seen;
-  assign dis    = ~en_h & ~ldo_en;
+
+  // dis is a NOR of EN_H and the ldo_en net, placed by hand. Synthesis would
+  // reduce ~en_h & ~ldo_en to ~en_h, since ldo_en implies en_h, and dis could
+  // then rise before ldo_en has fallen.
+  sky130_fd_sc_hd__nor2_1 u_dis (
+      .A(en_h),
+      .B(ldo_en),
+      .Y(dis)
+  );
   assign pg     = en_h & ref_seen & ref_ok & pg_raw;
 
 endmodule

@@ -66,9 +66,14 @@ def test_missing_derate_fails(tmp_path):
 
 # Find the hand-placed latch
 def test_latch_is_found():
-    seq_flow.check_latch(" sky130_fd_sc_hd__dlrtp_1 u_ref_seen (.D(net),\n")
+    seq_flow.check_latch(" sky130_fd_sc_hd__dlrtp_1 u_ref_seen (.D(net),\n sky130_fd_sc_hd__nor2_1 u_dis (.A(a),\n")
 
 
 def test_replaced_latch_fails():
     with pytest.raises(seq_flow.FlowError, match="u_ref_seen"):
-        seq_flow.check_latch(" sky130_fd_sc_hd__dlxtp_1 u_ref_seen (.D(net),\n")
+        seq_flow.check_latch(" sky130_fd_sc_hd__dlxtp_1 u_ref_seen (.D(net),\n sky130_fd_sc_hd__nor2_1 u_dis (.A(a),\n")
+
+
+def test_missing_dis_gate_fails():
+    with pytest.raises(seq_flow.FlowError, match="u_dis"):
+        seq_flow.check_latch(" sky130_fd_sc_hd__dlrtp_1 u_ref_seen (.D(net),\n")

@@ -25,7 +25,7 @@ set wr_vecnames
 * Hold it because any start-up has an unstable balance between its kick and
 * the core, which the operating point can land on; a held run leaves it.
 save v(xreg.vref)
-tran 10n 30u 0 10n
+tran 20n 30u 0 20n
 let held = v(xreg.vref)[length(v(xreg.vref)) - 1]
 set holdplot = $curplot
 setplot new

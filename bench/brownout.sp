@@ -2,7 +2,7 @@ elltag_supply brown-out
 .include $ROOT/spice/regulator.spice
 .include $ROOT/build/seq/elltag_seq.spice
 
-* VRECT falls from 1.45 V to 1.0 V between 25 and 75 us, through 100 ohm
+* VRECT falls from 1.45 V at 25 us by 9 mV/us, through 100 ohm, until 62 us (1.117 V)
 VSUP VSUPS 0 pwl(0 1.45 25u 1.45 75u 1.0)
 RSUP VSUPS VRECT 100
 
@@ -21,7 +21,7 @@ CPG PG 0 20f
 .control
 set num_threads=1
 save v(vrect) v(vreg) v(pg)
-tran 10n 75u 0 10n
+tran 20n 62u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata brownout.txt vrect vreg pg

@@ -29,7 +29,7 @@ set wr_vecnames
 * The operating point alone can land on the start-up's unstable balance,
 * which the held run leaves.
 save v(xreg.vref) v(vreg)
-tran 10n 30u 0 10n
+tran 20n 30u 0 20n
 let last = length(vreg) - 1
 let vref_held = v(xreg.vref)[last]
 let vreg_held = vreg[last]

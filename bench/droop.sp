@@ -41,7 +41,7 @@ let vnew = v(vpres)[last] - vpre#branch[last] * v(rval)[last]
 alter vth dc = $&vnew
 
 save v(vrect) v(vreg) v(pg)
-tran 2n 28u 0 2n
+tran 10n 28u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata droop.txt vrect vreg pg

@@ -21,7 +21,7 @@ CPG PG 0 20f
 .control
 set num_threads=1
 save v(vrect) v(vreg) v(pg)
-tran 10n 93.5u 0 5n
+tran 20n 93.5u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata en_pulse.txt vrect vreg pg

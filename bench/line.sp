@@ -22,7 +22,7 @@ CPG PG 0 20f
 .control
 set num_threads=1
 save v(vrect) v(vreg)
-tran 10n 56u 0 10n
+tran 20n 56u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata line.txt vrect vreg

@@ -43,7 +43,7 @@ let vstart = 1.7 - isleep * 586e3
 alter vpre dc = $&vstart
 
 save v(vrect) v(vreg) v(pg)
-tran 10n 40u 0 10n
+tran 20n 40u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.txt vrect vreg pg

@@ -58,6 +58,8 @@ Bandgap
 
 **Operating points on the start-up's balance.** With the new start-up, forced-on operating points of coldstart landed at VREF 0 to 0.21 V on 8 of 20 samples, and the loop deck at slow, 30 uA gave a loop gain that peaks at 0.05. Cause: every start-up has an unstable balance between its kick and the core, which an operating point can land on. Fix: bgr_start and coldstart hold the forced-on state in a 30 us transient before they take it; the loop deck is still open.
 
+**A second state at slow.** In one mismatch sample at slow (ss, 0 C, VRECT held at 1.45 V), an operating point with EN high converged to a bandgap state at about 37 % of the core current: VA and VB at 0.485 V, VREF 0.233 V, the OTA's tail node at 14 mV, and the canary at 0.415 V. The start-up detector, an inverter on the canary, trips at 0.36 V at ss, 0 C and 1.45 V (DC sweep of the detector alone), so it read the core as running and no kick came, and a 30 us transient stayed in that state. Cause: at partial current and low temperature VA falls below what the NMOS input pair needs, so the OTA starves and the loop balances there. The detector's trip point moves from 0.33 V (ff, 70 C, 1.45 V) to 0.48 V (ss, 0 C, 1.95 V). Not mended yet: it is listed in ``signoff/pending`` (bandgap_second_state). A weaker detector NMOS (W/L 0.42/8) raises the trip to 0.45 V at 1.45 V but to 0.68 V at 1.95 V, close to the canary level of a full kick.
+
 LDO
 ---
 
@@ -111,6 +113,8 @@ Benches
 **Forced-on starts that hold the bandgap off.** en_pulse, sleep and quiescent started from an operating point steered on by .nodeset, and on some mismatch samples it held the bandgap at VREF 0.41 V. A stuck sleep or quiescent start gives a low current, which is a false pass. Fix: these decks start from the EN-low operating point, wake the regulator during the run, and their measurements give no figure unless VREG is regulating (and, for en_pulse, PG is high) before the part that they judge.
 
 **Carrier start from an operating point.** Even with the new start-up, 4 of 30 harvest_m8 runs gave no figure: fast sample 1 began at VREF 0.18 V, and three typical samples began 1.4 to 1.8 mV from the level that the run settled to. Cause: the operating point with partial .nodeset values landed on a state of the bandgap that a transient leaves, or a little off the true one. Fix: the harvest decks first hold VRECT at the preset with the carrier off for 30 us, so the start-up releases any wrong state, then steer the carrier run's operating point with .nodeset values of about 45 regulator nodes taken from the end of that held run (`bench/held_state.inc`). The start check compares t = 0 with the held state, which must be regulating. `signoff sim signoff/elltag_supply.toml harvest_m8 --corner fast --samples 10` then gave a figure in all 10 runs (22.76 to 23.09 uA, VREG 1.2130 to 1.2460 V), and the typical samples all started within 0.1 mV.
+
+**Carrier operating point at slow.** With the held run in place, 4 of 10 harvest_m8 runs at slow still gave no figure. On sample 1 ngspice's Newton iterations failed, and its transient fallback, which drops the .ic presets, left VREG 2.4 mV from the held state. Fix: the carrier decks allow 1000 Newton iterations (.option itl1), and the operating point then converges directly. On two other samples the converged operating point had the bandgap at VREF 0.233 V with REF_OK low, and a 30 us held transient stayed there (see the bandgap entry "A second state at slow"). Fix for the bench: the held run starts from EN low and wakes the regulator, as the loop deck does. `signoff sim signoff/elltag_supply.toml harvest_m8 --corner slow --samples 10` then gave a figure in all 10 runs (15.80 to 16.28 uA, VREG 1.2042 to 1.2490 V).
 
 **Regulator benches from an ambiguous operating point.** line and brownout started from an operating point with EN high, which on slow sample 5 put VREG at -0.62 V, and the loop deck at slow and 30 uA found an operating point whose loop gain peaked at 0.052. Fix: line and brownout start from EN low, wake the regulator during the run and measure from 20 us on, and brownout gives no figure unless VREG is regulating before VRECT falls. The loop deck wakes the same die from EN low with VRECT held at vdd, steers the AC runs' operating point with the woken state, and gives no figure unless that operating point lies within 1 mV of it. `signoff sim signoff/elltag_supply.toml loop --corner slow` then gave 62.9 to 68.8 degrees at 10, 20 and 30 uA.
 

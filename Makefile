@@ -35,7 +35,7 @@ $(VENV_READY):
 	$(VENV)/bin/pip install -q pytest gdstk
 	touch $@
 
-signoff: seq layout
+signoff: seq layout model
 	signoff run $(CONFIG)
 
 # rect_core layout, its picture and its own sign-off
@@ -70,3 +70,13 @@ gmid:
 
 clean:
 	rm -rf build
+
+# Envelope model
+# OpenVAF compiles for the build machine's CPU unless it is told otherwise.
+.PHONY: model sweep
+
+model: build/model/elltag_env.osdi
+
+build/model/elltag_env.osdi: model/elltag_env.va
+	mkdir -p build/model
+	openvaf --target_cpu generic $< -o $@

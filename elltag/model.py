@@ -261,7 +261,7 @@ def rectifier_current(power, vrect, fit):
     """Output current of the model rectifier, as elltag_rectifier computes it."""
     relative = numpy.sqrt(numpy.asarray(power) / REFERENCE_W + 1e-12)
     vth = fit["thevenin_slope"] * _positive(relative - math.sqrt(fit["threshold_power"] / REFERENCE_W),
-                                            RECTIFIER_FIXED["amplitude_rounding"])
+                                            fit["amplitude_rounding"])
     rth = fit["thevenin_resistance"] * (numpy.asarray(power) / REFERENCE_W + 1e-6) ** -fit["resistance_exponent"]
     return _positive(vth - numpy.asarray(vrect), RECTIFIER_FIXED["drive_rounding"]) / rth
 
@@ -293,7 +293,8 @@ def check_balance(model, envelope, vrect, supply):
 
 
 RECTIFIER_FIXED = {"antenna_resistance": ANTENNA_OHM, "reference_power": REFERENCE_W,
-                   "amplitude_rounding": 0.02, "drive_rounding": 0.01, "reverse_resistance": 1e9}
+                   "drive_rounding": 0.01, "reverse_resistance": 1e9}
+AMPLITUDE_ROUNDING_MIN = 0.01
 
 
 def fit_rectifier(points):
@@ -313,13 +314,13 @@ def fit_rectifier(points):
 
     def unpack(x):
         return {"thevenin_slope": math.exp(x[0]), "threshold_power": REFERENCE_W * x[1] ** 2,
-                "thevenin_resistance": math.exp(x[2]), "resistance_exponent": x[3]}
+                "amplitude_rounding": x[4], "thevenin_resistance": math.exp(x[2]), "resistance_exponent": x[3]}
 
     def residual(x):
         return (rectifier_current(power, vrect, unpack(x)) - current) / scale
 
-    # Start from the two-point Thevenin at the strongest and weakest powers
-    x = numpy.array([math.log(25.0), 0.4, math.log(5e5), 0.1])
+    # Start from a typical core: 25 V per unit amplitude above 0.4, 500 kohm
+    x = numpy.array([math.log(25.0), 0.4, math.log(5e5), 0.1, 0.1])
     damping = 1e-3
     cost = float(numpy.sum(residual(x) ** 2))
     for _ in range(200):
@@ -335,6 +336,7 @@ def fit_rectifier(points):
             delta = numpy.linalg.solve(normal + damping * numpy.diag(numpy.diag(normal) + 1e-12), -gradient)
             trial = x + delta
             trial[1] = max(trial[1], 0.0)
+            trial[4] = max(trial[4], AMPLITUDE_ROUNDING_MIN)
             trial_cost = float(numpy.sum(residual(trial) ** 2))
             if trial_cost < cost:
                 x, cost, damping = trial, trial_cost, max(damping / 3, 1e-9)
@@ -384,7 +386,7 @@ def fit_regulator(time, vrect, vreg, ivrect):
     """Regulated level, load and line regulation, quiescent current and dropout of the regulator run."""
     time, vrect, vreg, ivrect = (numpy.asarray(values) for values in (time, vrect, vreg, ivrect))
     low_load = _window_mean(time, vreg, 24e-6, 25e-6)
-    high_load = _window_mean(time, vreg, 19e-6, 20e-6)
+    high_load = _window_mean(time, vreg, 18.5e-6, 19.5e-6)
     supply = _window_mean(time, vrect, 24e-6, 25e-6)
     if not 0.95 * VREG_TARGET_V < low_load < 1.05 * VREG_TARGET_V:
         raise ModelError(f"VREG is {low_load:.4f} V at 25 us, so the regulator did not wake")

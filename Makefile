@@ -80,3 +80,22 @@ model: build/model/elltag_env.osdi
 build/model/elltag_env.osdi: model/elltag_env.va
 	mkdir -p build/model
 	openvaf --target_cpu generic $< -o $@
+
+# Model charge-up and power sweep at every corner, outside CI
+# Each corner's model bench fits its own parameters, then the tables and plots
+# are collected in build/sweep. A failed corner does not stop the others.
+SWEEP_CORNERS := tt slow fast
+PLOT_READY := $(VENV)/plot.stamp
+
+$(PLOT_READY): $(VENV_READY)
+	$(VENV)/bin/pip install -q matplotlib
+	touch $@
+
+sweep: seq layout model $(PLOT_READY)
+	mkdir -p build/sweep
+	status=0; \
+	for corner in $(SWEEP_CORNERS); do \
+		signoff sim $(CONFIG) model --corner $$corner --out build/sweep/runs/$$corner || status=1; \
+	done; \
+	$(VENV)/bin/python -m elltag.sweep build/sweep/runs build/sweep || status=1; \
+	exit $$status

@@ -1,7 +1,6 @@
 // elltag-supply envelope model
 
 `include "disciplines.vams"
-`include "constants.vams"
 
 // Smooth limits, exact far from the corner and differentiable through it
 `define positive(x, width) (0.5 * ((x) + sqrt((x) * (x) + (width) * (width))))
@@ -9,7 +8,9 @@
 
 // Rectifier as a Thevenin source that follows the available power, with Cs
 // The envelope pin carries the open-circuit amplitude Va of the 73 ohm
-// antenna, and the L-match is folded into the source.
+// antenna, and the L-match is folded into the source. Vth rises linearly with
+// the amplitude above a threshold, rounded over amplitude_rounding, because
+// the core's current starts softly near -16 dBm.
 module elltag_rectifier(envelope, vrect, vss);
   inout envelope, vrect, vss;
   electrical envelope, vrect, vss;
@@ -75,6 +76,8 @@ module elltag_ldo(vrect, vreg, en, vss);
   inout vrect, vreg, en, vss;
   electrical vrect, vreg, en, vss;
 
+  // dropout_voltage is VRECT less VREG in full dropout at no load, since
+  // output_resistance carries the load's share, so it can be near zero.
   parameter real regulated_voltage = 1.24 from (0:inf);
   parameter real line_regulation = 0;
   parameter real line_reference = 1.6 from (0:inf);

@@ -1,4 +1,4 @@
-"""Envelope model bench: block runs, parameter fits and model figures."""
+"""Envelope model bench and its fits"""
 import argparse
 import concurrent.futures
 import json

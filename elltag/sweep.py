@@ -1,8 +1,4 @@
-"""Tables and plots of the model's charge-up and power sweep at each corner.
-
-The input is the model bench's run folder of each corner, as `make sweep`
-leaves it. Every file written here is generated.
-"""
+"""Model sweep tables and plots"""
 import argparse
 import csv
 import json

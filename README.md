@@ -66,6 +66,30 @@ rect_core is drawn by `layout/rect_core.py` (3906 um2, 42.25 x 92.45 um). Each s
 
 ![rect_core layout](doc/rect_core_layout.png)
 
+## Envelope model
+
+`model/elltag_env.va` describes the macro at the level of the carrier's envelope, for records too long for the transistors. `make model` compiles it with OpenVAF into `build/model/elltag_env.osdi`, and a deck loads it with `pre_osdi`. The envelope pin carries the antenna's open-circuit amplitude Va, so the available power is P = Va^2 / (8 x 73 ohm) and a PWL on that pin gives a PIE pulse.
+
+| Module | Pins | Behaviour |
+|---|---|---|
+| elltag_rectifier | envelope, vrect, vss | Thevenin source with the L-match folded in. Vth rises with sqrt(P) above threshold_power, rounded over amplitude_rounding, and Rth follows P to the power -resistance_exponent. Forward current only, plus Cs |
+| elltag_limiter | vrect, vss | knee_current x exp((VRECT - knee_voltage) / slope_voltage), plus a leakage conductance |
+| elltag_ldo | vrect, vreg, en, vss | VREG follows the lower of regulated_voltage (with line regulation) and VRECT less dropout_voltage, behind output_resistance. It draws quiescent_current from VRECT and holds CL and the 10 uA load |
+
+The command bench `model` fits every parameter at its corner from runs of the blocks on transistors, with rect_core extracted: rect_core with Cm, Cs and the L-match at -16, -12, -8, -4 and 0 dBm from VRECT presets of 1.20, 1.55 and 1.90 V (300 carrier cycles each, Cs current averaged over the last 100), a DC sweep of the limiter, the regulator's load step and VRECT ramp, and an AC run of the macro for the VRECT and VREG node capacitance. It then compares VRECT at -10 dBm with a 65 kohm load and no limiter or regulator, where the transistor VRECT is the zero of the Cs current found by a secant on three runs. Run it at one corner with `signoff sim signoff/elltag_supply.toml model --corner tt`.
+
+The power conversion efficiency (pce_pct) is the power that the regulator and its load take from VRECT over the available power, so the limiter's share counts as lost. These figures are from `signoff sim signoff/elltag_supply.toml model` at each corner, inside `make sweep`. VRECT on transistors is from the extracted rect_core, and every other figure is from the model.
+
+| Corner | VRECT at -10 dBm, transistors (V) | Model (V) | vrect_err_pct | vreg_pie_mv | pce_pct | vreg_m13_err_pct | Charge-up (us) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.4818 | 1.4762 | 0.38 | 0.49 | 22.9 | 91.5 | 220 |
+| slow | 1.1935 | 1.1716 | 1.84 | 0.45 | 21.9 | 96.1 | 446 |
+| fast | 1.5070 | 1.4958 | 0.75 | 0.71 | 24.2 | 92.7 | 194 |
+
+The two stretch rows are missed. At -13 dBm the core gives less than the 13.6 uA that the load and the quiescent current take, so VRECT does not build up and VREG stays near 0.1 V. The charge-up time runs from the field's start at -10 dBm, with EN tied to VRECT, until VREG stays within 2 % of its final value.
+
+`make sweep` runs the bench at every corner and collects the model's charge-up and its sweep from -16 to 0 dBm in `build/sweep` (a CSV table of each, the fitted parameters, `summary.csv`, and the plots `sweep.png` and `charge.png`).
+
 ## Pins
 
 | Pin | Direction | Domain | Description |
@@ -99,7 +123,8 @@ Two commands do all the set-up on a fresh machine:
 | `spice/` | One block a file: rect_core, limiter, bandgap, ldo, pgcomp, enbuf, and the levels above (regulator, elltag_supply) |
 | `rtl/`, `syn/` | The sequencer's SystemVerilog, its Yosys script and the writer of its SPICE netlist |
 | `bench/` | ngspice decks, one for each bench of `signoff/elltag_supply.toml` |
-| `elltag/` | Python measurements that run as each deck's post script |
+| `elltag/` | Python measurements that run as each deck's post script, and the model bench's fits |
+| `model/` | The Verilog-A envelope model |
 | `design/` | The gm/ID generator and the tables it writes |
 | `layout/` | The gdstk script that draws rect_core (`make layout`) and the script that draws its picture (`make layout-png`) |
 | `tests/` | pytest cases of the measurements, and the planted faults |

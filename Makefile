@@ -32,7 +32,7 @@ pytest: $(VENV_READY)
 
 $(VENV_READY):
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install -q pytest gdstk
+	$(VENV)/bin/pip install -q pytest gdstk numpy
 	touch $@
 
 signoff: seq layout model

@@ -25,10 +25,10 @@ FIT_PRESETS_V = (1.2, 1.55, 1.9)
 AGREEMENT_DBM = -10
 AGREEMENT_LOAD_OHM = 65e3
 AGREEMENT_PRESETS_V = (1.3, 1.6)
+SECANT_TOLERANCE_V = 10e-3
 PIE_DBM = -6
 PIE_DEPTH = 0.9
 PIE_LOW_S = 3.3e-6
-PIE_TARI_S = 6.25e-6
 PIE_EDGE_S = 100e-9
 PIE_START_S = 5e-6
 PCE_DBM = -10
@@ -572,7 +572,9 @@ PIE_STOP_S = PIE_START_S + 20e-6
 
 def pie_deck(model):
     return model.header("elltag_supply model, Gen2 PIE low pulse at -6 dBm") + f"""
-* Envelope: 90 % depth, {PIE_LOW_S * 1e6:g} us at full depth, {PIE_EDGE_S * 1e9:g} ns edges
+* Envelope: one low pulse of a 6.25 us Tari, 90 % depth
+* The pulse holds full depth for {PIE_LOW_S * 1e6:g} us between {PIE_EDGE_S * 1e9:g} ns edges, so it is
+* slightly longer than {PIE_LOW_S * 1e6:g} us at its 50 % points, which errs towards more droop.
 VENV ENVELOPE 0 pwl({pie_envelope()})
 X1 ENVELOPE VRECT VREG EN envelope_macro
 
@@ -715,6 +717,9 @@ def transistor_vrect(runner, agreement):
     crossing = secant(nearest, third)
     for preset, current in agreement + [third]:
         progress(f"loaded core at {preset:.4f} V: Cs current {current * 1e6:+.4f} uA")
+    if abs(crossing - guess) > SECANT_TOLERANCE_V:
+        raise ModelError(f"the last secant moves VRECT by {abs(crossing - guess) * 1e3:.1f} mV, "
+                         "so three runs have not found the crossing")
     return crossing
 
 
@@ -722,6 +727,10 @@ def model_figures(runner, model):
     runner.run({"agreement_model": agreement_model_deck(model), "pie": pie_deck(model),
                 "sweep": sweep_deck(model), "charge": charge_deck(model)})
     vrect_model = column(_table(runner, "agreement_model.txt"), "v(vrect)")[0]
+    source = float(rectifier_current(_dbm_power(AGREEMENT_DBM), vrect_model, model.rectifier))
+    if abs(source - vrect_model / AGREEMENT_LOAD_OHM) > 0.01 * abs(source) + 20e-9:
+        raise ModelError(f"the model's loaded rectifier at {vrect_model:.4f} V gives {source * 1e6:.3f} uA, "
+                         f"not the {vrect_model / AGREEMENT_LOAD_OHM * 1e6:.3f} uA that 65 kohm takes")
 
     pie = _table(runner, "pie.txt")
     before = measure.value_at(column(pie, "time"), column(pie, "v(vreg)"), PIE_START_S)

@@ -42,7 +42,6 @@ LIMITER_FIT_A = (1e-6, 300e-6)
 LIMITER_KNEE_A = 10e-6
 LIMITER_LINEAR_A = 1e-3
 LIMITER_LEAK_V = 1.45
-DROPOUT_DROP = 0.01
 
 PARALLEL_RUNS = 3
 SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
@@ -65,6 +64,10 @@ def amplitude(dbm):
 
 def _render(template, **fields):
     return string.Template(template).substitute(**fields)
+
+
+def _partial(template, **fields):
+    return string.Template(template).safe_substitute(**fields)
 
 
 RECT_DECK = """elltag_supply model fit, rect_core at $dbm dBm from $preset V
@@ -170,18 +173,15 @@ wrdata $output vrect vreg ivrect
 class Runner:
     """Writes decks into one folder and runs them, at most PARALLEL_RUNS at a time."""
 
-    def __init__(self, folder, header, netlist, root, osdi=None):
+    def __init__(self, folder, header, netlist, root):
         self.folder = folder
         self.fields = {"header": header, "netlist": netlist, "root": root}
-        self.osdi = osdi
         for path in (header, netlist):
             if not os.path.isfile(path):
                 raise ModelError(f"{path} does not exist")
         os.makedirs(folder, exist_ok=True)
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write("\n".join(SPICE_INIT) + "\n")
-            if osdi:
-                handle.write(f"osdi {osdi}\n")
 
     def _run(self, name, text):
         deck = os.path.join(self.folder, f"{name}.sp")
@@ -214,10 +214,6 @@ class Runner:
 
     def table(self, name):
         return read_table(os.path.join(self.folder, name))
-
-
-def _partial(template, **fields):
-    return string.Template(template).safe_substitute(**fields)
 
 
 def rect_name(dbm, preset, loaded=False):

@@ -2,6 +2,11 @@
 
 `include "disciplines.vams"
 
+// Fitted parameters default to the typical corner's fit by the model bench,
+// which sets them again at every corner. reverse_resistance, drive_rounding,
+// linear_current, the enable, supply_knee, load_knee and current_rounding are
+// fixed choices of the model, not fits.
+
 // Smooth limits, exact far from the corner and differentiable through it
 `define positive(x, width) (0.5 * ((x) + sqrt((x) * (x) + (width) * (width))))
 `define softplus(x) (max((x), 0.0) + ln(1.0 + exp(-abs(x))))
@@ -17,11 +22,11 @@ module elltag_rectifier(envelope, vrect, vss);
 
   parameter real antenna_resistance = 73 from (0:inf);
   parameter real reference_power = 100e-6 from (0:inf);
-  parameter real thevenin_slope = 26 from (0:inf);
-  parameter real threshold_power = 20e-6 from [0:inf);
-  parameter real amplitude_rounding = 0.02 from (0:inf);
-  parameter real thevenin_resistance = 550e3 from (0:inf);
-  parameter real resistance_exponent = 0.1;
+  parameter real thevenin_slope = 47.8 from (0:inf);
+  parameter real threshold_power = 24.2e-6 from [0:inf);
+  parameter real amplitude_rounding = 0.132 from (0:inf);
+  parameter real thevenin_resistance = 1.02e6 from (0:inf);
+  parameter real resistance_exponent = 0.042;
   parameter real drive_rounding = 0.01 from (0:inf);
   parameter real reverse_resistance = 1e9 from (0:inf);
   parameter real storage_capacitance = 2e-9 from [0:inf);
@@ -52,11 +57,11 @@ module elltag_limiter(vrect, vss);
   inout vrect, vss;
   electrical vrect, vss;
 
-  parameter real knee_voltage = 1.7 from (0:inf);
+  parameter real knee_voltage = 1.686 from (0:inf);
   parameter real knee_current = 10e-6 from (0:inf);
-  parameter real slope_voltage = 5e-3 from (0:inf);
+  parameter real slope_voltage = 1.05e-3 from (0:inf);
   parameter real linear_current = 1e-3 from (0:inf);
-  parameter real leakage_conductance = 0 from [0:inf);
+  parameter real leakage_conductance = 8.7e-8 from [0:inf);
 
   real exponent, linear_exponent, shunt;
 
@@ -78,13 +83,13 @@ module elltag_ldo(vrect, vreg, en, vss);
 
   // dropout_voltage is VRECT less VREG in full dropout at no load, since
   // output_resistance carries the load's share, so it can be near zero.
-  parameter real regulated_voltage = 1.24 from (0:inf);
-  parameter real line_regulation = 0;
+  parameter real regulated_voltage = 1.242 from (0:inf);
+  parameter real line_regulation = 0.0216;
   parameter real line_reference = 1.6 from (0:inf);
-  parameter real output_resistance = 1e3 from (0:inf);
-  parameter real dropout_voltage = 0.01;
-  parameter real dropout_rounding = 0.02 from (0:inf);
-  parameter real quiescent_current = 3.6e-6 from [0:inf);
+  parameter real output_resistance = 1311 from (0:inf);
+  parameter real dropout_voltage = -0.004;
+  parameter real dropout_rounding = 0.025 from (0:inf);
+  parameter real quiescent_current = 3.60e-6 from [0:inf);
   parameter real enable_threshold = 0.6 from (0:inf);
   parameter real enable_width = 0.05 from (0:inf);
   parameter real supply_knee = 0.1 from (0:inf);

@@ -58,6 +58,8 @@ Bandgap
 
 **Operating points on the start-up's balance.** With the new start-up, forced-on operating points of coldstart landed at VREF 0 to 0.21 V on 8 of 20 samples, and the loop deck at slow, 30 uA gave a loop gain that peaks at 0.05. Cause: every start-up has an unstable balance between its kick and the core, which an operating point can land on. Fix: bgr_start and coldstart hold the forced-on state in a 30 us transient before they take it; the loop deck is still open.
 
+**Start-up beyond ten samples.** `make bgr-skew` runs bgr_start on a bench copy of the bandgap (written by ``bench/skew/skew_cells.py`` into build/skew) whose core mirror and amplifier pair are skewed by 3 sigma of their Vt difference from the kit's mismatch coefficients, 3.44 mV on the mirror and 1.42 mV on the pair, in all four sign combinations at slow and fast, and then bgr_start at fast with 100 mismatch samples. Every skewed run ended within 0.072 % of its forced-on VREF (0.024 to 0.053 % at slow, 0.045 to 0.071 % at fast), and the 100 samples gave 0.035 to 0.100 % (sigma 0.011 %), against the 1 % of bandgap_startup. These runs ramp VRECT from zero, so they do not reach the state of the next entry.
+
 **A second state at slow.** In one mismatch sample at slow (ss, 0 C, VRECT held at 1.45 V), an operating point with EN high converged to a bandgap state at about 37 % of the core current: VA and VB at 0.485 V, VREF 0.233 V, the OTA's tail node at 14 mV, and the canary at 0.415 V. The start-up detector, an inverter on the canary, trips at 0.36 V at ss, 0 C and 1.45 V (DC sweep of the detector alone), so it read the core as running and no kick came, and a 30 us transient stayed in that state. Cause: at partial current and low temperature VA falls below what the NMOS input pair needs, so the OTA starves and the loop balances there. The detector's trip point moves from 0.33 V (ff, 70 C, 1.45 V) to 0.48 V (ss, 0 C, 1.95 V). Not mended yet: it is listed in ``signoff/pending`` (bandgap_second_state). A weaker detector NMOS (W/L 0.42/8) raises the trip to 0.45 V at 1.45 V but to 0.68 V at 1.95 V, close to the canary level of a full kick.
 
 LDO

@@ -121,4 +121,5 @@ sweep: seq layout model $(PLOT_READY)
 		signoff sim $(CONFIG) model --corner $$corner --out build/sweep/runs/$$corner || status=1; \
 	done; \
 	$(VENV)/bin/python -m elltag.sweep build/sweep/runs build/sweep || status=1; \
+	cp build/sweep/sweep.png doc/model_sweep.png && cp build/sweep/charge.png doc/model_chargeup.png || status=1; \
 	exit $$status

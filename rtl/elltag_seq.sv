@@ -35,6 +35,7 @@ module elltag_seq (
       .B(ldo_en),
       .Y(dis)
   );
+
   assign pg     = en_h & ref_seen & ref_ok & pg_raw;
 
 endmodule

@@ -4,8 +4,8 @@ elltag-supply is a SKY130 hard macro that powers a passive UHF RFID sensor tag f
 
 ```
  antenna 73R      L-match          rect_core (4-stage DVC)      VRECT
- (RFP/RFN) --[ Lm 110 nH ]--+-- RFP --[ st1 ][ st2 ][ st3 ][ st4 ]--+---------+---------+---------+
-                            = Cm 206 fF                              = Cs 2 nF limiter   bandgap   ldo -------> VREG
+ (RFP/RFN) --[ Lm 115 nH ]--+-- RFP --[ st1 ][ st2 ][ st3 ][ st4 ]--+---------+---------+---------+
+                            = Cm 9x9 um MIM                          = Cs 2 nF limiter   bandgap   ldo -------> VREG
                             +-- RFN ---------------------------------'           (shunt)   VREF, IB  (OTA, pass, CL) --> tag logic
                                                                                            REF_OK    pgcomp <---'
  EN --> enbuf --> elltag_seq (bgr_en, cmp_en, ldo_en, dis, pg) --------------------------------> PG driver (VREG domain)
@@ -145,6 +145,17 @@ Two commands do all the set-up on a fresh machine:
 
 `.ci/run` prints `signoff/pending` and calls `make test`. The last whole `.ci/run` on a clean clone took 1787 s of wall time on 8 cores (SIGNOFF OPEN for elltag_supply, SIGNOFF PASS for rect_core), with other simulations sharing the machine, so it sits at the 30 minutes that CI allows, because 13 rows now run 10 mismatch samples at every corner.
 
+## Records outside CI
+
+Longer runs are make targets. Each writes under `build/`, and its results, failures too, are recorded in the document named.
+
+| Command | What it runs | Record |
+|---|---|---|
+| `make crossings` | Each block's shortest bench at the crossings of the specification's ranges (`bench/crossings.toml`) | `doc/crossings.rst` |
+| `make bgr-skew` | bgr_start with the bandgap core's mirror and amplifier pair skewed to 3 sigma in every sign combination at slow and fast, then 100 mismatch samples at fast | `doc/design_log.rst`, Bandgap |
+| `make vreg-spread` | The line bench with 100 mismatch samples at typical and fast, and VREG's mean and sigma | `doc/design_log.rst`, LDO |
+| `make sweep` | The envelope model's charge-up and its -16 to 0 dBm sweep at every corner, with the plots of the datasheet | `doc/datasheet.md` |
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -153,10 +164,10 @@ Two commands do all the set-up on a fresh machine:
 | `rtl/`, `syn/` | The sequencer's SystemVerilog, its Yosys script and the writer of its SPICE netlist |
 | `tb/` | The sequencer's Icarus testbench, its analog model and its run script |
 | `flow/` | The sequencer's OpenROAD flow configuration, SDC, STA script and run script |
-| `bench/` | ngspice decks, one for each bench of `signoff/elltag_supply.toml` |
+| `bench/` | ngspice decks, one for each bench of `signoff/elltag_supply.toml`, and the scratch configurations of the records outside CI |
 | `elltag/` | Python measurements that run as each deck's post script, and the model bench's fits |
 | `model/` | The Verilog-A envelope model |
 | `design/` | The gm/ID generator and the tables it writes |
 | `layout/` | The gdstk script that draws rect_core (`make layout`) and the script that draws its picture (`make layout-png`) |
 | `tests/` | pytest cases of the measurements, and the planted faults |
-| `doc/` | Design review and design log |
+| `doc/` | Datasheet, design review, design log, crossing record, and the scripts that write the results tables |

@@ -91,7 +91,7 @@ The plan was reviewed twice by reading and hand calculation, with no simulation.
      - The bandgap's start-up holds a mismatched core at VREF 0.32 V: the detector watched VREF, which the kick itself forces, so on some fast samples the kick never ended.
      - blocker
      - The detector watches the headroom canary, a copy of the core current, and trips at 25 to 40 % of it, while a full kick gives at least 65 % from VRECT 1.3 V, so the kick cannot hold itself on. A stretch and a Schmitt trigger make the kick all or nothing. Benches that judged a forced-on or EN-high operating point (coldstart, en_pulse, sleep, quiescent, bgr_start) now start from EN low or hold the forced state in a transient, and give no figure unless the regulator runs.
-     - bandgap_startup (10 samples at every corner); wakeup, coldstart and en_pulse rows with 10 samples at every corner; harvest_m8 with a figure from every run. The hold bench of the old kick state is not built yet (signoff/pending).
+     - bandgap_startup (10 samples at every corner); bandgap_release (bgr_hold: released from the kick state at VRECT 1.45 V and 1.95 V, 10 samples at every corner); harvest_m8 with a figure in all 30 runs, whose carrier start now follows a run woken from EN low; wakeup, coldstart and en_pulse rows with 10 samples at every corner. An operating point at slow found a second state at 37 % of the core current, which the detector reads as running (design log, "A second state at slow"); it is open in signoff/pending (bandgap_second_state).
    * - 17
      - VREG is off centre (1.227 V at typical, 10 uA) and its mismatch sigma is 11.6 mV, so a fast die at 3 sigma reaches about 1.27 V.
      - major
@@ -110,13 +110,13 @@ The plan was reviewed twice by reading and hand calculation, with no simulation.
    * - 20
      - model_agreement at the limiter's knee cannot see the rectifier.
      - major
-     - The comparison is to be made on rect_core with Cm, Cs and a fixed resistor. The envelope model is not built yet.
-     - model_agreement, on the pending list with the model
+     - The model bench compares VRECT at -10 dBm on rect_core (extracted) with Cm, Cs and a fixed 65 kohm load and no limiter or regulator, in the model and on transistors, where the transistor VRECT is the zero of the Cs current found by a secant on three 300-cycle runs. The rectifier is fitted at -16, -12, -8, -4 and 0 dBm, so -10 dBm is not a fitted point.
+     - model_agreement (model bench at every corner)
    * - 21
      - Ten fixed samples cannot show a start-up failure of a few per cent of dies.
      - major
-     - The start-up is made to have no second state by construction (row 16). The skewed and 100-sample runs are not built yet.
-     - signoff/pending (startup_skew_runs)
+     - The start-up is made to have no second state by construction (row 16). `make bgr-skew` runs bgr_start with the core's mirror and amplifier pair skewed by 3 sigma in all four sign combinations at slow and fast, and with 100 samples at fast. Every run met bandgap_startup (at most 0.100 %). These runs ramp VRECT from zero, so they did not reach the second state of row 16.
+     - make bgr-skew, recorded in the design log (Bandgap)
    * - 22
      - Wake-up at fast leaves VRECT near the 1.30 V floor.
      - major

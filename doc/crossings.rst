@@ -72,4 +72,4 @@ The rect bench presets VRECT to 1.40 V and 1.50 V and the limiter benches set VR
      - 1.757
      - 81.5
 
-Two figures miss the limits of the project's own rows there. rect_core gives 16.1 uA at -10 dBm with resistors and capacitors low, against the 20 uA design target that rect_current holds at typical alone, while ss with typical passives gives 20.2 uA. This points at the L-match, whose Cm and the core's coupling capacitors are MIM, and it has not been analysed further. The -8 dBm row of the drawn core (rect_core_output, 21 uA at every corner) is run at the sign-off corners only, and the harvest rows have no corner with capacitors low. The limiter's peak after the field step reaches 1.960 V against the 1.95 V of limiter_step_peak with resistors and capacitors low, and its cause has not been analysed. Both are listed in ``signoff/pending``.
+Two figures miss the limits of the project's own rows there. rect_core gives 16.1 uA at -10 dBm with resistors and capacitors low, against the 20 uA design target that rect_current holds at typical alone, while ss with typical passives gives 20.2 uA. This points at the L-match, whose Cm and the core's coupling capacitors are MIM, and it has not been analysed further. The -8 dBm row of the drawn core (rect_core_output, 21 uA at every corner) is run at the sign-off corners only, and the harvest rows have no corner with capacitors low. The limiter's peak after the field step reaches 1.960 V against the 1.95 V of limiter_step_peak with resistors and capacitors low. A DC sweep of the limiter at that crossing puts its clamp at 1.774 V from 10 to 300 uA, about 90 mV above the knee of 1.686 V that the model bench fits at typical (the share of the low poly resistance in the reference branch and of the process was not separated), and VRECT then rises about 185 mV further at 140 mV/us before the shunt takes the 250 uA. Two attempts did not mend it: a shunt twice as wide (W = 40 um) gave 1.954 V, and a smaller comparator hold capacitor (9 x 9 um) gave 1.965 V with the fast corner's phase margin down from 75 to 54 degrees. Both are listed in ``signoff/pending``.

@@ -80,6 +80,8 @@ def main():
     for row in rows:
         name = row["name"]
         item = items.get(name)
+        if item is None and row.get("stretch") and f"spec.{name}" in report.get("figures", {}):
+            item = {"status": "stretch"}
         if item is None:
             sys.exit(f"datasheet: row {name} is not in {args.report}")
         bench = row["figure"].split(".")[0]
@@ -91,7 +93,9 @@ def main():
             corners += f", {row['samples']} samples each"
         status = {"pass": "met", "fail": "missed", "error": "no figure"}.get(item["status"], item["status"])
         if row.get("stretch"):
-            status += " (stretch)"
+            met = all((value >= row["min"] if "min" in row else True) and (value <= row["max"] if "max" in row else True)
+                      for value in found) and bool(found)
+            status = ("met" if met else "missed") + " (stretch, gates nothing)"
         if item.get("pending") is not None:
             status += ", pending"
         about = re.sub(r"\s+", " ", row.get("about", "")).replace("|", "/")

@@ -116,13 +116,24 @@ XMCMP_1 IB_CMP NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.
 XMCMP_2 IB_CMP NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start-up detector, DN high while the core is dead
-* Watch the canary, a copy of the core current into 5.6 Mohm, so that DN falls at 25 to 40 % of the core current.
-* A full kick gives 65 % or more from VRECT 1.3 V, so it always trips the detector and cannot hold itself on.
-XMSUE_1 SUE ENB VRECT VRECT sky130_fd_pr__pfet_01v8_hvt w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMSUP_1 DN VC SUE VRECT sky130_fd_pr__pfet_01v8_hvt w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMSUN_1 DN VC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDIP_1 DNB DN VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMDIN_1 DNB DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Compare the canary with VE8, the VBE of the 8x bipolars, because below the bipolars' knee both follow the core current through resistors and the canary stays at 0.86 VE8 at any current and corner.
+* The canary side is twice as wide, so DN is high with both inputs at VSS and falls once VC is 40 to 55 mV above VE8, while the kick holds VC at least 110 mV above VE8 from VRECT 1.3 V.
+XMSUE_1 SUE ENB VRECT VRECT sky130_fd_pr__pfet_01v8_hvt w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ enable
+XRSU_1 SUE rsu_1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000 $ 8 Mohm tail, 20 to 110 nA from VRECT 1.3 to 1.95 V
+XRSU_2 rsu_1 rsu_2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRSU_3 rsu_2 rsu_3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRSU_4 rsu_3 rsu_4 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRSU_5 rsu_4 rsu_5 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRSU_6 rsu_5 rsu_6 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRSU_7 rsu_6 rsu_7 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRSU_8 rsu_7 SUT VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XMSUC_1 DN VC SUT SUT sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ own well, so the pair works from VRECT 1.3 V
+XMSUC_2 DN VC SUT SUT sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSUV_1 SUM VE8 SUT SUT sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the canary side, 2 um2 for offset
+XMSUN_1 SUM SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror 1 : 1
+XMSUN_2 DN SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDIP_1 DNB DN VRECT VRECT sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, DN high is only about 1 V
+XMDIN_1 DNB DN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, trips at DN 0.1 to 0.5 V
 
 * kick stretch
 * Raise SU at once while the core is dead, and discharge it with one bias unit once the core runs.

@@ -118,8 +118,8 @@ XMCMP_2 IB_CMP NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.
 * start-up detector, DN high while the core is dead
 * Compare the canary with VE8, the VBE of the 8x bipolars, because below the bipolars' knee both follow the core current through resistors and the canary stays at 0.86 VE8 at any current and corner.
 * The canary side is twice as wide, so DN is high with both inputs at VSS and falls once VC is 40 to 55 mV above VE8, while the kick holds VC at least 110 mV above VE8 from VRECT 1.3 V.
-XMSUE_1 SUE ENB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ lvt, so the detector runs before the kick can
-XRSU_1 SUE rsu_1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000 $ 8 Mohm tail, 20 to 110 nA from VRECT 1.3 to 1.95 V
+XMSUE_1 SUE ENB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ lvt, so DN is high from VRECT 1.1 V, before the kick's hvt devices switch
+XRSU_1 SUE rsu_1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000 $ 8 Mohm tail, 20 to 150 nA from VRECT 1.3 to 1.95 V
 XRSU_2 rsu_1 rsu_2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XRSU_3 rsu_2 rsu_3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XRSU_4 rsu_3 rsu_4 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
@@ -137,7 +137,7 @@ XMDIN_1 DNB DN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.121
 
 * kick stretch
 * Raise SU at once while the core is dead, and discharge it with two bias units once the core runs.
-* The detector releases only above half of the core current, when VA, VB and NB have nearly charged, so the stretch is half as long as it was with a detector that released at 25 to 40 %.
+* The detector releases only above half of the core current, when VA, VB and NB have nearly charged, so the kick can end 1 to 2 us after the release.
 XMKP_1 SU DNB VRECT VRECT sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMKB_1 SU NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 units, 50 nA
 XMKB_2 SU NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -60,7 +60,11 @@ Bandgap
 
 **Start-up beyond ten samples.** `make bgr-skew` runs bgr_start on a bench copy of the bandgap (written by ``bench/skew/skew_cells.py`` into build/skew) whose core mirror and amplifier pair are skewed by 3 sigma of their Vt difference from the kit's mismatch coefficients, 3.44 mV on the mirror and 1.42 mV on the pair, in all four sign combinations at slow and fast, and then bgr_start at fast with 100 mismatch samples. Every skewed run ended within 0.072 % of its forced-on VREF (0.024 to 0.053 % at slow, 0.045 to 0.071 % at fast), and the 100 samples gave 0.035 to 0.100 % (sigma 0.011 %), against the 1 % of bandgap_startup. These runs ramp VRECT from zero, so they do not reach the state of the next entry.
 
-**A second state at slow.** In one mismatch sample at slow (ss, 0 C, VRECT held at 1.45 V), an operating point with EN high converged to a bandgap state at about 37 % of the core current: VA and VB at 0.485 V, VREF 0.233 V, the OTA's tail node at 14 mV, and the canary at 0.415 V. The start-up detector, an inverter on the canary, trips at 0.36 V at ss, 0 C and 1.45 V (DC sweep of the detector alone), so it read the core as running and no kick came, and a 30 us transient stayed in that state. Cause: at partial current and low temperature VA falls below what the NMOS input pair needs, so the OTA starves and the loop balances there. The detector's trip point moves from 0.33 V (ff, 70 C, 1.45 V) to 0.48 V (ss, 0 C, 1.95 V). Not mended yet: it is listed in ``signoff/pending`` (bandgap_second_state). A weaker detector NMOS (W/L 0.42/8) raises the trip to 0.45 V at 1.45 V but to 0.68 V at 1.95 V, close to the canary level of a full kick.
+**A second state at slow.** In one mismatch sample at slow (ss, 0 C, VRECT held at 1.45 V), an operating point with EN high converged to a bandgap state at about 37 % of the core current: VA and VB at 0.485 V, VREF 0.233 V, the OTA's tail node at 14 mV, and the canary at 0.415 V, and a 30 us transient stayed there. Cause: below the bipolars' knee VA, VB and VE8 simply follow the core current through R2, so VA equals VB at any current and the loop has no force there, while the start-up detector, an inverter on the canary, trips at a MOS threshold (0.33 V at ff, 70 C, 1.45 V to 0.48 V at ss, 0 C, 1.95 V) that lies inside that region, so it read the core as running. Fix: the detector now compares the canary with VE8. Below the knee the canary stays at 0.86 VE8 at every current and corner, and the detector releases at VC = VE8 + 40 to 55 mV, about 55 to 60 % of the core current, while a kick forced on holds VC at least 110 mV above VE8 from VRECT 1.3 V (12 mismatch seeds at ss, 1.3 V), so the kick still cannot hold itself on. The stuck die then starts to VREF 0.6066 V with REF_OK high, and the quiescent current rises by 71 nA (3.701 uA at tt).
+
+**Late kick on the ramp.** With an hvt enable the new detector was biased only from VRECT 1.4 V at ss, 0 C, so the kick started at 9 us, and the LDO's soft start still moved VREF at 20 us (0.65 to 0.88 % on 4 of 10 slow bgr_start samples). Fix: an lvt enable and a second stretch unit, so the kick starts at VRECT 1.1 V. `signoff sim signoff/elltag_supply.toml bgr_start --corner slow --samples 10` then gave 0.022 to 0.636 %.
+
+**Headroom canary spread.** The canary trips at VRECT 1.32, 1.34 and 1.36 V at ss, tt and ff (DC sweeps), and at 1.285 to 1.395 V over 12 fast mismatch seeds, mostly from the headroom comparator's offset, so some fast dies drop REF_OK while Cs sags to about 1.34 V during wake-up (4 of 10 wakeup runs at fast). Two attempts did not mend it. A larger comparator narrowed the fast spread to 1.355 to 1.395 V but moved its centre up. The same comparator with a lower canary level brought fast to 1.25 to 1.30 V, but slow then tripped at 1.205 to 1.255 V, where VREF itself already fails, and two slow dies never tripped. Because fast trips about 45 mV above slow while the slow core's own floor is 1.2 to 1.26 V, a canary that measures only drain headroom cannot trip below 1.30 V on every fast die and still guard VREF at slow. It stays open, with the wakeup rows, in ``signoff/pending``.
 
 LDO
 ---

@@ -8,8 +8,8 @@ XMTAIL2 tail IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 p
 XMTAIL3 tail IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair
-XMINREF left VREF tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/ID 19, 0.15 uA, large for offset
-XMINFB right FBIN tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMINREF left VREF tail tail sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ gm/ID 19, 0.15 uA, 64 um2 for offset
+XMINFB right FBIN tail tail sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * Soft start
 * A ramp gate beside XMINREF makes the OTA follow the lower of VREF and the ramp, so VREG rises with the ramp and does not overshoot.
@@ -35,14 +35,16 @@ XMRAMPHOLD ramp hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.1
 XMLEFT left left VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 21, 0.15 uA, 8 um2 for mirror offset
 XMLIFT1 mirror left VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 units, gain 2
 XMLIFT2 mirror left VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTOP1 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 15, 0.3 uA in 3 units
+XMTOP1 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 15, 0.3 uA in 4 units
 XMTOP2 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTOP3 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTOP4 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Source only 2/3 of the reference-side current into the pass gate.
-* The missing third leaves 0.1 uA for the replica at zero input and centres the 10 to 30 uA load range on zero offset.
+* Source only 3/4 of the reference-side current into the pass gate.
+* The missing quarter leaves 75 nA for the replica at zero input, which puts zero offset near a 22 uA load at tt.
 XMSOURCE1 gate mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSOURCE2 gate mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSOURCE3 gate mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * feedback side
 XMRIGHT right right VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMLEFT

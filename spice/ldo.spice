@@ -2,20 +2,20 @@
 .subckt ldo VRECT VREG VSS VREF IBIAS EN DIS FB FBIN
 
 * bias mirror
-XMBIAS IBIAS IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 16, 100 nA
-XMTAIL1 tail IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 units, 0.3 uA tail
-XMTAIL2 tail IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTAIL3 tail IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBIAS IBIAS IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 16, 100 nA, 8 um2 because the tail sets the replica current
+XMTAIL1 tail IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 units, 0.3 uA tail
+XMTAIL2 tail IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTAIL3 tail IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
-XMINREF left VREF tail tail sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ gm/ID 19, 0.15 uA, 64 um2 for offset
-XMINFB right FBIN tail tail sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMINREF left VREF tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ gm/ID 19, 0.15 uA, 144 um2 for offset
+XMINFB right FBIN tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * Soft start
 * A ramp gate beside XMINREF makes the OTA follow the lower of VREF and the ramp, so VREG rises with the ramp and does not overshoot.
 * The ramp runs on to VRECT and turns its device off, which leaves no offset, and the ramp needs no current from VREF.
 XMINRAMP left ramp tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRAMP ramp IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.1 uA into 0.72 pF, VREG at 0.28 V/us
+XMRAMP ramp IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.1 uA into 0.72 pF, VREG at 0.28 V/us
 XCRAMP ramp VSS sky130_fd_pr__cap_mim_m3_2 w=19 l=19 $ ramp reaches VREF after the bandgap overshoot of a cold start at fast
 
 * ramp reset while EN is low
@@ -32,24 +32,24 @@ XMHOLDDOWN hold VREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=
 XMRAMPHOLD ramp hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * reference side, mirrored up to VRECT
-XMLEFT left left VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 21, 0.15 uA, 8 um2 for mirror offset
-XMLIFT1 mirror left VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 units, gain 2
-XMLIFT2 mirror left VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTOP1 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 15, 0.3 uA in 4 units
-XMTOP2 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTOP3 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTOP4 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLEFT left left VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ gm/ID 21, 0.15 uA, 16 um2 for mirror offset
+XMLIFT1 mirror left VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 2 units, gain 2
+XMLIFT2 mirror left VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMTOP1 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ gm/ID 15, 0.3 uA in 4 units of 16 um2
+XMTOP2 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMTOP3 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMTOP4 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
 * Source only 3/4 of the reference-side current into the pass gate.
 * The missing quarter leaves 75 nA for the replica at zero input, which puts zero offset near a 22 uA load at tt.
-XMSOURCE1 gate mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSOURCE2 gate mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSOURCE3 gate mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSOURCE1 gate mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMSOURCE2 gate mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMSOURCE3 gate mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
 * feedback side
-XMRIGHT right right VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMLEFT
-XMSINK1 gate right VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 units, gain 2
-XMSINK2 gate right VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRIGHT right right VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ matches XMLEFT
+XMSINK1 gate right VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 2 units, gain 2
+XMSINK2 gate right VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
 * Load the pass gate with a diode-connected replica of the pass device.
 * The gate then follows VRECT at one pass-device Vsg, and the low gain keeps the gate pole above the loop bandwidth.
@@ -82,7 +82,7 @@ XRBOTTOM4 bottom3 bottom4 VSS sky130_fd_pr__res_high_po w=0.35 l=300
 XRBOTTOM5 bottom4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=300
 
 * divider compensation
-XCTOP VREG fb sky130_fd_pr__cap_mim_m3_2 w=16 l=16
+XCTOP VREG fb sky130_fd_pr__cap_mim_m3_2 w=20 l=20 $ above XCBOTTOM by the input gate on fb
 XCBOTTOM fb VSS sky130_fd_pr__cap_mim_m3_2 w=16 l=16
 
 * output capacitor

@@ -2,12 +2,12 @@
 .subckt pgcomp VREG VRECT VSS VREF IBIAS EN PG_RAW
 
 * VREG divider with hysteresis
-* PG_RAW rises at VREG = 1.170 V and falls at 1.155 V with VREF = 0.600 V,
-* and falls above 1.25 V. 4.8 Mohm in all takes 0.25 uA from VREG.
-XRT VREG DIV VSS sky130_fd_pr__res_high_po w=0.35 l=2547
-XRB1A DIV OVDIV VSS sky130_fd_pr__res_high_po w=0.35 l=209.2
-XRB1B OVDIV HYS VSS sky130_fd_pr__res_high_po w=0.35 l=2471.8
-XRB2 HYS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=72.4
+* PG_RAW rises at VREG = 1.175 V and falls at 1.160 V with VREF = 0.598 V,
+* and falls above 1.255 V. 4.8 Mohm in all takes 0.25 uA from VREG.
+XRT VREG DIV VSS sky130_fd_pr__res_high_po w=0.35 l=2569.1
+XRB1A DIV OVDIV VSS sky130_fd_pr__res_high_po w=0.35 l=206.5
+XRB1B OVDIV HYS VSS sky130_fd_pr__res_high_po w=0.35 l=2454.0
+XRB2 HYS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=70.7
 XMHYS HYS OUT2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Bias mirror, 50 nA from the bandgap
@@ -15,11 +15,12 @@ XMPB IBIAS IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29
 XMPT TAIL IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Input pair and mirror load
-* gm/ID 25 at 25 nA a side, 4 um2 of gate to keep the offset near 5 mV
-XMP1 MIR DIV TAIL VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP2 OUT1 VREF TAIL VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN1 MIR MIR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN2 OUT1 MIR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gm/ID 25 at 25 nA a side, 64 um2 of gate and 32 um2 of mirror for an offset of about 1.8 mV sigma
+* The VREF-side gates of both comparators also hold VREF at AC for the LDO loop, whose larger input pair otherwise lost about 9 degrees of margin.
+XMP1 MIR DIV TAIL VRECT sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMP2 OUT1 VREF TAIL VRECT sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMN1 MIR MIR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2 OUT1 MIR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Second stage, 50 nA load
 XMP3 OUT2 IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -31,10 +32,10 @@ XMN4 UVOK OUT2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 
 * Overvoltage comparator, same pair and load as above
 XMPTO TAILO IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP1O MIRO OVDIV TAILO VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP2O OUT1O VREF TAILO VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN1O MIRO MIRO VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN2O OUT1O MIRO VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP1O MIRO OVDIV TAILO VRECT sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMP2O OUT1O VREF TAILO VRECT sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMN1O MIRO MIRO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2O OUT1O MIRO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP3O OVOK IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN3O OVOK OUT1O VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

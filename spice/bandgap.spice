@@ -3,20 +3,15 @@
 .subckt bandgap VRECT VSS EN VREF IB_LDO IB_CMP REF_OK
 
 * core source A
-* Run every core source at 200 nA and W/L 0.2 (gm/ID about 12), over 0.2 V of source resistor that cuts the mismatch of the lvt PMOS by about three.
-* A and B are four stacked devices of 180 um2, four times the output and canary sources, because their mismatch enters delta-VBE.
+* Run every core source at 200 nA, W/L 0.2 and 180 um2 (gm/ID about 12), over 0.2 V of source resistor that cuts the mismatch of the lvt PMOS by about three.
 XRSA_1 VRECT SA VSS sky130_fd_pr__res_high_po w=0.35 l=1000.0
-XMPA_1 mpa_1 PG SA VRECT sky130_fd_pr__pfet_01v8_lvt w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMPA_2 mpa_2 PG mpa_1 VRECT sky130_fd_pr__pfet_01v8_lvt w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMPA_3 mpa_3 PG mpa_2 VRECT sky130_fd_pr__pfet_01v8_lvt w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMPA_4 VA PG mpa_3 VRECT sky130_fd_pr__pfet_01v8_lvt w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPA_1 mpa_1 PG SA VRECT sky130_fd_pr__pfet_01v8_lvt w=6 l=15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMPA_2 VA PG mpa_1 VRECT sky130_fd_pr__pfet_01v8_lvt w=6 l=15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * core source B
 XRSB_1 VRECT SB VSS sky130_fd_pr__res_high_po w=0.35 l=1000.0
-XMPB_1 mpb_1 PG SB VRECT sky130_fd_pr__pfet_01v8_lvt w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMPB_2 mpb_2 PG mpb_1 VRECT sky130_fd_pr__pfet_01v8_lvt w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMPB_3 mpb_3 PG mpb_2 VRECT sky130_fd_pr__pfet_01v8_lvt w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMPB_4 VB PG mpb_3 VRECT sky130_fd_pr__pfet_01v8_lvt w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPB_1 mpb_1 PG SB VRECT sky130_fd_pr__pfet_01v8_lvt w=6 l=15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMPB_2 VB PG mpb_1 VRECT sky130_fd_pr__pfet_01v8_lvt w=6 l=15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * output sources, 2 x 200 nA
 * Two sources into half of R3 halve the output's own mismatch and the VREF shift that the LDO's soft start couples in.
@@ -58,13 +53,13 @@ XR2B_6 r2b_5 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1360.0
 
 * output resistor, 1.7 Mohm
 XR3_1 VREF r3_1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XR3_2 r3_1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=494.2
+XR3_2 r3_1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=506.1
 
-* OTA input pair, 400 um2 a side at 130 nA (gm/ID about 23)
-XMIA_1 PG VA TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMIA_2 PG VA TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMIB_1 OD VB TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMIB_2 OD VB TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* OTA input pair, 100 um2 a side at 130 nA (gm/ID about 23)
+XMIA_1 PG VA TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMIA_2 PG VA TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMIB_1 OD VB TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMIB_2 OD VB TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * OTA load, 255 nA a side
 * Degenerate the load by 0.2 V so that its mismatch adds little offset, and size it so that OD sits within 25 mV of PG.

@@ -2,20 +2,20 @@
 .subckt ldo VRECT VREG VSS VREF IBIAS EN DIS FB FBIN
 
 * bias mirror
-XMBIAS IBIAS IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 16, 100 nA, 8 um2 because the tail sets the replica current
-XMTAIL1 tail IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 units, 0.3 uA tail
-XMTAIL2 tail IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTAIL3 tail IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBIAS IBIAS IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 16, 100 nA
+XMTAIL1 tail IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 units, 0.3 uA tail
+XMTAIL2 tail IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTAIL3 tail IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair
-XMINREF left VREF tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ gm/ID 19, 0.15 uA, 144 um2 for offset
-XMINFB right FBIN tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMINREF left VREF tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/ID 19, 0.15 uA, large for offset
+XMINFB right FBIN tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Soft start
 * A ramp gate beside XMINREF makes the OTA follow the lower of VREF and the ramp, so VREG rises with the ramp and does not overshoot.
 * The ramp runs on to VRECT and turns its device off, which leaves no offset, and the ramp needs no current from VREF.
 XMINRAMP left ramp tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRAMP ramp IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.1 uA into 0.72 pF, VREG at 0.28 V/us
+XMRAMP ramp IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.1 uA into 0.72 pF, VREG at 0.28 V/us
 XCRAMP ramp VSS sky130_fd_pr__cap_mim_m3_2 w=19 l=19 $ ramp reaches VREF after the bandgap overshoot of a cold start at fast
 
 * ramp reset while EN is low
@@ -82,7 +82,7 @@ XRBOTTOM4 bottom3 bottom4 VSS sky130_fd_pr__res_high_po w=0.35 l=300
 XRBOTTOM5 bottom4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=300
 
 * divider compensation
-XCTOP VREG fb sky130_fd_pr__cap_mim_m3_2 w=20 l=20 $ above XCBOTTOM by the input gate on fb
+XCTOP VREG fb sky130_fd_pr__cap_mim_m3_2 w=16 l=16
 XCBOTTOM fb VSS sky130_fd_pr__cap_mim_m3_2 w=16 l=16
 
 * output capacitor

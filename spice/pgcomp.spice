@@ -4,9 +4,9 @@
 * VREG divider with hysteresis
 * PG_RAW rises at VREG = 1.175 V and falls at 1.160 V with VREF = 0.598 V,
 * and falls above 1.255 V. 4.8 Mohm in all takes 0.25 uA from VREG.
-XRT VREG DIV VSS sky130_fd_pr__res_high_po w=0.35 l=2569.1
+XRT VREG DIV VSS sky130_fd_pr__res_high_po w=0.35 l=2569.6
 XRB1A DIV OVDIV VSS sky130_fd_pr__res_high_po w=0.35 l=206.5
-XRB1B OVDIV HYS VSS sky130_fd_pr__res_high_po w=0.35 l=2454.0
+XRB1B OVDIV HYS VSS sky130_fd_pr__res_high_po w=0.35 l=2453.6
 XRB2 HYS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=70.7
 XMHYS HYS OUT2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -15,8 +15,8 @@ XMPB IBIAS IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29
 XMPT TAIL IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Input pair and mirror load
-* gm/ID 25 at 25 nA a side, 64 um2 of gate and 32 um2 of mirror for an offset of about 1.8 mV sigma
-* The VREF-side gates of both comparators also hold VREF at AC for the LDO loop, whose larger input pair otherwise lost about 9 degrees of margin.
+* gm/ID 25 at 25 nA a side, 64 um2 of gate and 32 um2 of mirror for about 2 mV of offset sigma
+* The VREF-side gates slow VREF, so they are no larger, because the LDO's soft start already pulls VREF during bgr_start at slow.
 XMP1 MIR DIV TAIL VRECT sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMP2 OUT1 VREF TAIL VRECT sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMN1 MIR MIR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -32,24 +32,24 @@ XMHOLDDOWN hold VREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=
 XMRAMPHOLD ramp hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * reference side, mirrored up to VRECT
-XMLEFT left left VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ gm/ID 21, 0.15 uA, 16 um2 for mirror offset
-XMLIFT1 mirror left VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 2 units, gain 2
-XMLIFT2 mirror left VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XMTOP1 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ gm/ID 15, 0.3 uA in 4 units of 16 um2
-XMTOP2 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XMTOP3 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XMTOP4 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMLEFT left left VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 21, 0.15 uA, 8 um2 for mirror offset
+XMLIFT1 mirror left VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 units, gain 2
+XMLIFT2 mirror left VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTOP1 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 15, 0.3 uA in 4 units
+XMTOP2 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTOP3 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTOP4 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Source only 3/4 of the reference-side current into the pass gate.
 * The missing quarter leaves 75 nA for the replica at zero input, which puts zero offset near a 22 uA load at tt.
-XMSOURCE1 gate mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XMSOURCE2 gate mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XMSOURCE3 gate mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMSOURCE1 gate mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSOURCE2 gate mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSOURCE3 gate mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * feedback side
-XMRIGHT right right VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ matches XMLEFT
-XMSINK1 gate right VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 2 units, gain 2
-XMSINK2 gate right VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=5.6 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMRIGHT right right VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMLEFT
+XMSINK1 gate right VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 units, gain 2
+XMSINK2 gate right VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Load the pass gate with a diode-connected replica of the pass device.
 * The gate then follows VRECT at one pass-device Vsg, and the low gain keeps the gate pole above the loop bandwidth.

@@ -16,7 +16,7 @@ XMPT TAIL IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 
 
 * Input pair and mirror load
 * gm/ID 25 at 25 nA a side, 64 um2 of gate and 32 um2 of mirror for about 2 mV of offset sigma
-* The VREF-side gates slow VREF, so they are no larger, because the LDO's soft start already pulls VREF during bgr_start at slow.
+* The VREF-side gates are kept at this size because they slow VREF, which the LDO's soft start already pulls during bgr_start at slow.
 XMP1 MIR DIV TAIL VRECT sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMP2 OUT1 VREF TAIL VRECT sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMN1 MIR MIR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58

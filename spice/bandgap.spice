@@ -37,7 +37,7 @@ XQ8_8 VSS VSS VE8 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XR1_1 VB VE8 VSS sky130_fd_pr__res_high_po w=0.35 l=540.0
 
 * VBE resistors, 7.1 Mohm each
-* Set R2 for a flat VREF from 0 to 70 C, then R3 for 0.600 V at tt, 27 C, 1.45 V.
+* Set R2 for a flat VREF from 0 to 70 C, then R3 for VREG = 1.200 V at 20 uA, tt, 27 C, VRECT 1.7 V (VREF 0.598 V).
 XR2A_1 VA r2a_1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XR2A_2 r2a_1 r2a_2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XR2A_3 r2a_2 r2a_3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
@@ -53,7 +53,7 @@ XR2B_6 r2b_5 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1360.0
 
 * output resistor, 1.7 Mohm
 XR3_1 VREF r3_1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XR3_2 r3_1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=512.5
+XR3_2 r3_1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=506.1
 
 * OTA input pair, 100 um2 a side at 130 nA (gm/ID about 23)
 XMIA_1 PG VA TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58

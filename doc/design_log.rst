@@ -79,12 +79,25 @@ LDO
 
 **Soft start by filtering VREF.** An RC filter on VREF (600 kohm, 5 pF) left VREG at 0. Cause: VREF is a high-impedance current-times-resistor output that cannot charge a capacitor, and the filter's discharge switch loaded it with about 1 uA while EN was low, so the bandgap never started. Fix: the ramp device above, which draws nothing from VREF.
 
-**A cut that lost the loop at slow.** An LDO with degenerated mirrors and a larger input pair, with pgcomp on NMOS inputs, kept VREG's sigma at about 12 mV (line, tt and fast, 10 samples) and, with the new bandgap, drew about 170 uA during the bgr_start ramp at slow. It was not taken, and VREG's centring and sigma stay open.
+**A cut that lost the loop at slow.** An LDO with degenerated mirrors and a larger input pair, with pgcomp on NMOS inputs, kept VREG's sigma at about 12 mV (line, tt and fast, 10 samples) and, with the new bandgap, drew about 170 uA during the bgr_start ramp at slow. It was not taken.
+
+**VREG off centre.** VREG was 1.216 V at 20 uA, typical (a regulator run from a stiff 1.7 V supply), against the 1.200 V centre of the VREG budget. Fix: the pass gate gets three quarters of the reference-side current instead of two thirds (one more XMTOP and XMSOURCE unit), which moves the load at zero offset from about 29 uA to about 22 uA, and R3 is trimmed so that VREF is 0.5977 V, which puts VREG at 1.2003 V at 20 uA.
+
+**VREG sigma of 13 to 15 mV.** Over 10 fixed seeds at typical, VREF's sigma is 4.5 mV (0.75 %) and the LDO's own error, VREG less twice VREF, has a sigma of 9.2 mV at VREG, against budgets of 0.5 % and 5 mV. A sensitivity run (a 1 mV gate shift on each device, times its Pelgrom sigma) puts most of VREF's share on the bandgap's input pair (3.6 mV) and core sources A and B (2.5 mV), and most of the LDO's on its input pair (7.7 mV at VREG). Four attempts at more area were not kept, each for the failure below, and the final sizes give 13.4 mV (line at tt, 10 samples, 1.1453 to 1.2263 V). The sigma target stays open in ``signoff/pending`` (vreg_centring).
+
+1. LDO input pair at 64 um2: the LDO's error fell to 4.4 mV, but the phase margin fell to 52.6 degrees at typical and 49.3 at fast, because the pair's gate capacitance couples VREF's high impedance to the tail.
+2. Bandgap input pair at four times its area as well: VREF rang at about 100 kHz, because VB behind R1 lost its pole against the pair's gate capacitance, and bgr_start at fast missed by 2.1 %.
+3. The bandgap pair and every core source at four times their area: VREF's sigma fell to 2.4 mV and VREG's to 7.9 mV, but the OTA slewed PG too slowly and bgr_start at fast missed with 5.5 to 7.6 %.
+4. Pair and core sources A and B at four times, LDO pair at 144 um2, LDO mirrors at twice their area: VREG's sigma was 9.3 mV, but the LDO's soft start, which moves the tail under the input pair's gate, pulled VREF's 1.5 Mohm output up by 15 % during bgr_start at slow, and doubled mirrors raised the cold-start peak at fast to 1.299 V.
+
+A lower offset needs a soft start that does not move the tail under VREF's gate, and a bandgap pair whose gate capacitance does not load VB. Neither is built.
 
 Power-good comparator
 ---------------------
 
 **PG high on an overvoltage rail.** With the second-cut bandgap, PG rose at 11.6 us in the coldstart bench while VREG was 1.69 V. Cause: pgcomp compared VREG against its low threshold only. Fix: a second comparator on a lower tap of the same divider drops PG_RAW above 1.25 V, so PG is high only inside the 5 % window.
+
+**PG low on regulating dies.** In the wakeup, coldstart, en_pulse and droop benches with mismatch, the same three dies at every corner held PG low while VREG was 1.23 to 1.24 V. Cause: the overvoltage comparator's input-referred offset was 20.8 mV sigma at VREG, about twice what the window allowed, so its 1.25 V trip reached regulating dies. Fix: both comparators' input pairs go from W/L 4/1 to 16/4 and their mirrors from 1/2 to 4/8, and the divider is set for a falling point of 1.159 V, a rising point of 1.176 V and an overvoltage trip of 1.258 V (release 1.254 V), each with an offset of 4.5 to 4.9 mV sigma at VREG (bandgap and pgcomp with VREG ramped at 0.4 mV/us, 10 seeds). The comparator's delay grows from about 0.7 to 3 us. Because the falling point follows VREF, its absolute spread is 9.5 mV sigma, so a die with a low VREF can fall as low as 1.1395 V.
 
 Sequencer
 ---------

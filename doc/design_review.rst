@@ -95,8 +95,8 @@ The plan was reviewed twice by reading and hand calculation, with no simulation.
    * - 17
      - VREG is off centre (1.227 V at typical, 10 uA) and its mismatch sigma is 11.6 mV, so a fast die at 3 sigma reaches about 1.27 V.
      - major
-     - Not mended yet. A cut with degenerated mirrors and a larger input pair kept a sigma of about 12 mV and lost the loop gain at slow, 30 uA, so it was not taken.
-     - line rows with 10 samples at every corner, harvest_m8 rows; the recorded 100-sample run is not built yet (signoff/pending).
+     - Centred: the pass gate gets three quarters of the reference-side current and R3 is trimmed, so VREG is 1.2003 V at 20 uA, typical. The sigma is not mended: 13.4 mV (line at tt, 10 samples). Four attempts at more device area each broke a start-up, phase-margin or overshoot row (design log, LDO), so the sigma stays in signoff/pending.
+     - line rows with 10 samples at every corner, harvest_m8 rows, `make vreg-spread` (100 samples at tt and fast, design log)
    * - 18
      - The 25 kohm R_RECT target cannot be met and is not needed, because a matched, power-limited core is a current source.
      - minor
@@ -105,8 +105,8 @@ The plan was reviewed twice by reading and hand calculation, with no simulation.
    * - 19
      - PG's window has no budget, so PG can fall on the tag's own load step.
      - blocker
-     - Not mended yet. pgcomp still falls at 1.155 V.
-     - brownout with 10 samples at every corner; the row that PG stays high through the droop step is not built yet (signoff/pending).
+     - pgcomp's pairs are 16 times larger, and it falls at 1.159 V, rises at 1.176 V and flags overvoltage at 1.258 V, each with 4.5 to 4.9 mV of offset sigma at VREG, against the 4 mV asked. With VREF's spread the falling point reaches 1.1395 V on a low die.
+     - brownout_power_good and droop_power_good (PG high through the droop step), each with 10 samples at every corner
    * - 20
      - model_agreement at the limiter's knee cannot see the rectifier.
      - major
@@ -120,7 +120,7 @@ The plan was reviewed twice by reading and hand calculation, with no simulation.
    * - 22
      - Wake-up at fast leaves VRECT near the 1.30 V floor.
      - major
-     - The wakeup bench starts from the EN-low state, with VRECT the sleep current's drop below 1.7 V, and prints VRECT 25 us after EN. The sleep current at fast stays near 60 nA.
+     - The wakeup bench starts from the EN-low state, with VRECT the sleep current's drop below 1.7 V, and prints VRECT 25 us after EN. The sleep current at fast stays near 60 nA. The headroom canary trips at 1.285 to 1.395 V over 12 fast dies, so some fast dies drop REF_OK as VRECT sags to about 1.34 V; two attempts at the canary failed at slow (design log, Bandgap), and the wakeup rows stay in signoff/pending.
      - wakeup rows with 10 samples at every corner, including wakeup_vrect_floor (at least 1.30 V); sleep at fast
    * - 23
      - REF_OK's threshold inside the resistor corner spread.

@@ -38,8 +38,8 @@ VPRESET PRESET 0 pwl(0 1 {preset_open} 0)
 .model preset_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 * Regulated start state
-* Newton gets 1000 iterations, because at slow the default 100 end in
-* ngspice's transient fallback, which drops the .ic presets and leaves the
-* regulator off its settled state.
-.option itl1=1000
+* Newton gets 5000 iterations, because the default 100, and on one typical
+* die even 1000, end in ngspice's transient fallback, which drops the .ic
+* presets and leaves the regulator off its settled state.
+.option itl1=5000
 .include $ROOT/bench/presets.inc

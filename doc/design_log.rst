@@ -104,6 +104,12 @@ Sequencer
 
 **Inferred latch mapped with a race.** Yosys folded the REF_SEEN latch's clear into gate logic in front of a plain latch, whose D and GATE then both changed with EN_H, so a rising EN_H could capture a 1. Fix: the kit's reset latch (sky130_fd_sc_hd__dlrtp_1) is placed by hand in the RTL, with D tied high, GATE on REF_OK and RESET_B on EN_H.
 
+**dis ahead of ldo_en.** Because ldo_en implies EN_H, Yosys reduced dis = not EN_H and not ldo_en to not EN_H. In the routed netlist at slow, dis then rose 3.27 to 3.61 ns after EN_H fell, while ldo_en fell only after 3.47 to 3.84 ns, so the discharge switch could turn on while the pass device was still driven. The RTL bench runs without delays and could not see it. Fix: dis is a hand-placed sky130_fd_sc_hd__nor2_1 of EN_H and the ldo_en net, so it rises only once ldo_en is low, and the flow script fails if the gate is lost.
+
+**Removal check against REF_OK.** In the first SDC, REF_OK's falling edge lay on the virtual clock's edge, so the REF_SEEN latch's removal check (EN_H's release against REF_OK falling) missed by 0.77 ns and the flow inserted 26 hold buffers on EN_H. EN_H and REF_OK are unrelated, and a release that meets REF_OK's fall leaves the latch either set or clear, with a clear latch set again by REF_OK's next rise. Fix: that check is one false path with this reason, and no hold buffers remain.
+
+**EN_H unknown at power-up in the testbench.** The analog model's level translator was an always block that did not run at time zero, so EN_H stayed unknown until VRECT first moved. Fix: the model starts EN_H at 0.
+
 Benches
 -------
 

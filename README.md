@@ -68,6 +68,8 @@ rect_core is drawn by `layout/rect_core.py` (3906 um2, 42.25 x 92.45 um). Each s
 
 ## Sequencer checks
 
+Two kit cells of the sequencer are placed by hand in `rtl/elltag_seq.sv`: the REF_SEEN latch (sky130_fd_sc_hd__dlrtp_1) and the NOR gate that drives dis from EN_H and the ldo_en net (sky130_fd_sc_hd__nor2_1), so that dis cannot rise before ldo_en has fallen. The flow script fails if either is lost.
+
 The sequencer is checked by two command benches of `signoff/elltag_supply.toml`, which you can also run alone with `make seq-tb` and `make seq-flow`.
 
 seq_tb (`tb/seq_tb.sh`) compiles `tb/seq_tb.sv`, the behavioural model of the analog blocks in `tb/seq_analog_model.sv` and `rtl/elltag_seq.sv` in Icarus, with the kit's functional model of the REF_SEEN latch. The model gives REF_OK 8 us after bgr_en while VRECT has headroom, ramps VREG while ldo_en is high, discharges it while dis is high, and raises PG_RAW inside the window of pgcomp. The testbench counts every failed check and prints `failures` and `unknown_outputs`. It exits non-zero when a file is missing, the compilation fails or either figure is not printed.
@@ -93,7 +95,7 @@ seq_flow (`flow/seq_flow.py`) runs the stock OpenROAD-flow-scripts under `$FLOW_
 | `setup_slack_slow_ns`, `hold_slack_slow_ns` | Worst slacks with sky130_fd_sc_hd__ss_n40C_1v44 and a 5 % derate |
 | `setup_slack_fast_ns`, `hold_slack_fast_ns` | Worst slacks with sky130_fd_sc_hd__ff_n40C_1v95 and a 5 % derate |
 
-Run alone with `signoff sim signoff/elltag_supply.toml seq_tb --corner tt` (6 s), seq_tb gives 0 failures and 0 unknown outputs. Run the same way (126 s), seq_flow gives 0 violations, setup and hold slacks of 25.24 and 3.39 ns at slow, and 29.04 and 1.14 ns at fast. With the planted fault `tests/faults/seq_pg_without_ref_ok.patch`, seq_tb counts 5 failures. These figures are not yet from a whole `.ci/run`, so the results table above does not show them.
+Run alone with `signoff sim signoff/elltag_supply.toml seq_tb --corner tt` (6 s), seq_tb gives 0 failures and 0 unknown outputs. Run the same way (126 s), seq_flow gives 0 violations, setup and hold slacks of 25.24 and 3.39 ns at slow, and 29.04 and 1.14 ns at fast. With the planted fault `tests/faults/seq_pg_without_ref_ok.patch`, seq_tb counts 5 failures. The results table above gives the figures of the last whole `.ci/run`.
 
 ## Envelope model
 

@@ -110,6 +110,15 @@ Sequencer
 
 **EN_H unknown at power-up in the testbench.** The analog model's level translator was an always block that did not run at time zero, so EN_H stayed unknown until VRECT first moved. Fix: the model starts EN_H at 0.
 
+Envelope model
+--------------
+
+**Sweep points that were not solved.** The fitted limiter rises by e for every 0.5 to 5.6 mV, and at ngspice's default reltol VRECT settles only to about 1.7 mV, so a DC sweep point at 1.727 V drew far more current than the core gave. Fix: above 1 mA the limiter's exponential continues as its tangent, the model decks run at reltol 1e-6, and the bench checks the current balance at every sweep point.
+
+**Rectifier fit that missed at slow.** A rectifier with a sharp threshold missed model_agreement at slow by 5.8 %. Cause: the core's current starts softly near -16 dBm, so the fit bent the -12 and -8 dBm points. Fix: the rounding of the threshold is a fitted parameter, and the model bench gives 0.38, 1.84 and 0.75 % at tt, slow and fast.
+
+**Stretch rows out of reach.** At -13 dBm the extracted core gives less than the 13.6 uA that the 10 uA load and the 3.6 uA quiescent current need, so VRECT does not build up. At -10 dBm only about 13.6 uA times 1.69 V, 23 uW, reaches the regulator and its load, and the limiter takes the rest of the core's current, so pce_pct is 22 to 24 %. Neither can change without a different core, load or limiter knee.
+
 Benches
 -------
 

@@ -46,6 +46,8 @@ The rows are those of `signoff/elltag_supply.limits.toml` (binding) and `signoff
 
 The model's fitted parameters and its figures at each corner are printed by `signoff sim signoff/elltag_supply.toml model --corner CORNER`. `make sweep` runs the model at every corner from -16 to 0 dBm and charges it up from zero at -10 dBm with EN tied to VRECT, and draws the two plots below from those runs.
 
+In the model, VRECT builds up from -11 dBm at tt and fast and from -10 dBm at slow, and then sits at the limiter's knee while VREG holds 1.213 to 1.216 V up to 0 dBm. Below -12 dBm the core cannot supply the 10 uA load and the quiescent current, so VREG does not regulate (the stretch row regulation_m13 is missed). The charge-up from zero at -10 dBm, with EN tied to VRECT, takes 220, 438 and 196 us at tt, slow and fast until VREG stays within 2 %. These figures come from `make sweep`, model only.
+
 ![VRECT and VREG over available power, model](model_sweep.png)
 
 ![Charge-up from zero at -10 dBm, model](model_chargeup.png)

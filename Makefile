@@ -21,7 +21,7 @@ build/seq/elltag_seq.spice: rtl/elltag_seq.sv syn/elltag_seq.ys syn/netlist_spic
 	$(PYTHON) syn/netlist_spice.py build/seq/elltag_seq.json $(KIT_SPICE) $@
 
 # Main job: harvest at -10 dBm, typical
-harvest: seq
+harvest: seq layout
 	signoff sim $(CONFIG) harvest_m10 --corner tt
 
 # Tests: measurement cases, then every sign-off check
@@ -88,7 +88,7 @@ bgr-skew: seq layout
 # VREG spread over 100 samples at typical and fast, outside CI (results in doc/design_log.rst)
 .PHONY: vreg-spread
 vreg-spread: seq layout
-	signoff sim $(CONFIG) line --corner tt,fast --samples 100 --out build/vreg_spread -j 6
+	signoff sim $(CONFIG) line --corner tt,fast --samples 100 --out build/vreg_spread -j 4
 	$(PYTHON) -m elltag.spread build/vreg_spread/spec/values.csv line_vreg_min line_vreg_max
 
 # Sequencer logic bench and OpenROAD flow

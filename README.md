@@ -136,14 +136,14 @@ EN must be driven from something that is powered while VREG is off (a host, a te
 
 ## Set-up and use
 
-The project needs the machine's ngspice, Yosys with read_slang, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 and the sign-off command `signoff`. The Makefile installs pytest and gdstk into `build/venv` from PyPI. `signoff` is the project's sign-off tool: it runs the benches at the typical, slow and fast corners and judges every figure against the locked limits in `signoff/elltag_supply.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which CI prints.
+The project needs the machine's ngspice, Yosys with read_slang, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, OpenVAF, Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy, and the sign-off command `signoff`. The Makefile installs pytest, gdstk and NumPy into `build/venv` from PyPI, and matplotlib for `make sweep`. `signoff` is the project's sign-off tool: it runs the benches at the typical, slow and fast corners and judges every figure against the locked limits in `signoff/elltag_supply.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which CI prints.
 
 Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make harvest` | The main job: synthesises the sequencer and runs the whole circuit at -10 dBm, typical (bench harvest_m10) |
-| `make test` | The tests: pytest on the measurements, then `signoff run signoff/elltag_supply.toml` over every bench, corner and planted fault, then `signoff run signoff/rect_core.toml` on the drawn rectifier core (DRC, LVS, extraction, its row and its layout fault) |
+| `make harvest` | The main job: synthesises the sequencer, draws rect_core and runs the whole circuit with the extracted core at -10 dBm, typical (bench harvest_m10) |
+| `make test` | The tests: pytest on the measurements, then `signoff run signoff/elltag_supply.toml` over every transistor bench, the envelope model, the sequencer's bench and flow, every corner and every planted fault, then `signoff run signoff/rect_core.toml` on the drawn rectifier core (DRC, LVS, extraction, its row and its layout fault) |
 
 `.ci/run` prints `signoff/pending` and calls `make test`. The last whole `.ci/run` on a clean clone took 1787 s of wall time on 8 cores (SIGNOFF OPEN for elltag_supply, SIGNOFF PASS for rect_core), with other simulations sharing the machine, so it sits at the 30 minutes that CI allows, because 13 rows now run 10 mismatch samples at every corner.
 

@@ -129,3 +129,10 @@ sweep: seq layout model $(PLOT_READY)
 	$(VENV)/bin/python -m elltag.sweep build/sweep/runs build/sweep || status=1; \
 	cp build/sweep/sweep.png doc/model_sweep.png && cp build/sweep/charge.png doc/model_chargeup.png || status=1; \
 	exit $$status
+
+# Datasheet curves from the last whole sign-off run and from make sweep
+.PHONY: plots
+SIGNOFF_SPEC ?= build/signoff/elltag_supply/spec
+
+plots: $(PLOT_READY)
+	$(VENV)/bin/python doc/plots.py --spec $(SIGNOFF_SPEC) --sweep build/sweep --out doc

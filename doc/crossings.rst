@@ -35,11 +35,7 @@ The corners of the sign-off run are tt (1.7 V, 27 C), slow (ss, 1.45 V, 0 C) and
 Rectifier and limiter
 ---------------------
 
-Command::
-
-   signoff sim bench/crossings.toml rect limiter_leak limiter_step limiter_loop \
-       --corner ss_cold,ff_hot_low,ss_passives_low_145,ss_passives_low_195,ff_passives_high_145,ff_passives_high_195 \
-       --samples 0
+Command: ``make crossings``, which runs ``signoff sim bench/crossings.toml`` on the benches below, one crossing a call, with no mismatch samples, into build/crossings. The figures are from the run on the final bandgap, LDO and pgcomp.
 
 The rect bench presets VRECT to 1.40 V and 1.50 V and the limiter benches set VRECT themselves, so the two VRECT ends of each passives crossing give the same figures.
 
@@ -73,3 +69,70 @@ The rect bench presets VRECT to 1.40 V and 1.50 V and the limiter benches set VR
      - 81.5
 
 Two figures miss the limits of the project's own rows there. rect_core gives 16.1 uA at -10 dBm with resistors and capacitors low, against the 20 uA design target that rect_current holds at typical alone, while ss with typical passives gives 20.2 uA. This points at the L-match, whose Cm and the core's coupling capacitors are MIM, and it has not been analysed further. The -8 dBm row of the drawn core (rect_core_output, 21 uA at every corner) is run at the sign-off corners only, and the harvest rows have no corner with capacitors low. The limiter's peak after the field step reaches 1.960 V against the 1.95 V of limiter_step_peak with resistors and capacitors low. A DC sweep of the limiter at that crossing puts its clamp at 1.774 V from 10 to 300 uA, about 90 mV above the knee of 1.686 V that the model bench fits at typical (the share of the low poly resistance in the reference branch and of the process was not separated), and VRECT then rises about 185 mV further at 140 mV/us before the shunt takes the 250 uA. Two attempts did not mend it: a shunt twice as wide (W = 40 um) gave 1.954 V, and a smaller comparator hold capacitor (9 x 9 um) gave 1.965 V with the fast corner's phase margin down from 75 to 54 degrees. Both are listed in ``signoff/pending``.
+
+Bandgap, LDO, comparator and sequencer
+--------------------------------------
+
+Command: the same ``make crossings`` run. bgr_start ramps VRECT to 1.6 V, line sets 1.45 V and 1.95 V, brownout falls from 1.45 V, quiescent holds 1.6 V and wakeup uses its 1.7 V source, so only loop and sleep differ between the two VRECT ends of a passives crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - bgr_start VREF error (%)
+     - LDO phase margin at 10 / 20 / 30 uA (deg)
+     - line VREG (V)
+     - brownout VREG at PG's fall (V)
+     - Quiescent (uA)
+     - Sleep (nA)
+     - Wake-up VREG / PG (us), VRECT at 25 us (V)
+   * - ss_cold
+     - 0.002
+     - 67.5 / 72.5 / 75.1
+     - 1.1886 to 1.2154
+     - 1.205
+     - 3.82
+     - 0.7
+     - 10.4 / 12.5, 1.386
+   * - ff_hot_low
+     - 0.065
+     - 66.2 / 70.6 / 73.0
+     - 1.1852 to 1.2152
+     - 1.203
+     - 4.15
+     - 26.7
+     - 9.2 / 11.0, 1.338
+   * - ss_passives_low_145
+     - 0.001
+     - 63.6 / 69.1 / 72.0
+     - 1.1952 to 1.2191
+     - 1.210
+     - 4.48
+     - 1.0
+     - 8.6 / 10.4, 1.353
+   * - ss_passives_low_195
+     - 0.001
+     - 59.8 / 66.0 / 69.3
+     - 1.1952 to 1.2191
+     - 1.210
+     - 4.48
+     - 1.4
+     - 8.6 / 10.4, 1.353
+   * - ff_passives_high_145
+     - 0.307
+     - 72.2 / 75.5 / 77.5
+     - 1.1738 to 1.2086
+     - 1.194
+     - 3.15
+     - 4.0
+     - 13.8 / 16.3, 1.417
+   * - ff_passives_high_195
+     - 0.307
+     - 69.5 / 73.7 / 75.7
+     - 1.1738 to 1.2086
+     - 1.194
+     - 3.15
+     - 10.1
+     - 13.8 / 16.3, 1.417
+
+Every block works at every crossing and meets every row that these benches carry: VREF within 1 %, at least 45 degrees of phase margin, VREG within 1.14 to 1.26 V, PG falling above 1.14 V, at most 8 uA active and 300 nA asleep, and wake-up within 20 us with VRECT above 1.30 V at 25 us. The sequencer is in every regulator bench as its synthesised netlist. These runs have no mismatch, so they do not show the spread that the sample rows in ``signoff/pending`` carry.

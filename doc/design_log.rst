@@ -58,7 +58,7 @@ Bandgap
 
 **Operating points on the start-up's balance.** With the new start-up, forced-on operating points of coldstart landed at VREF 0 to 0.21 V on 8 of 20 samples, and the loop deck at slow, 30 uA gave a loop gain that peaks at 0.05. Cause: every start-up has an unstable balance between its kick and the core, which an operating point can land on. Fix: bgr_start and coldstart hold the forced-on state in a 30 us transient before they take it; the loop deck is still open.
 
-**Start-up beyond ten samples.** `make bgr-skew` runs bgr_start on a bench copy of the bandgap (written by ``bench/skew/skew_cells.py`` into build/skew) whose core mirror and amplifier pair are skewed by 3 sigma of their Vt difference from the kit's mismatch coefficients, 3.44 mV on the mirror and 1.42 mV on the pair, in all four sign combinations at slow and fast, and then bgr_start at fast with 100 mismatch samples. Every skewed run ended within 0.072 % of its forced-on VREF (0.024 to 0.053 % at slow, 0.045 to 0.071 % at fast), and the 100 samples gave 0.035 to 0.100 % (sigma 0.011 %), against the 1 % of bandgap_startup. These runs ramp VRECT from zero, so they do not reach the state of the next entry.
+**Start-up beyond ten samples.** `make bgr-skew` runs bgr_start on a bench copy of the bandgap (written by ``bench/skew/skew_cells.py`` into build/skew) whose core mirror and amplifier pair are skewed by 3 sigma of their Vt difference from the kit's mismatch coefficients, 3.44 mV on the mirror and 1.42 mV on the pair, in all four sign combinations at slow and fast, and then bgr_start at fast with 100 mismatch samples. On the final bandgap (detector against VE8), every skewed run ended within 0.076 % of its forced-on VREF (0.025 to 0.049 % at slow, 0.050 to 0.076 % at fast), and the 100 samples gave 0.039 to 0.259 % (sigma 0.042 %), against the 1 % of bandgap_startup. These runs ramp VRECT from zero, so they would not reach a state that only an operating point finds, such as the one in the next entry.
 
 **A second state at slow.** In one mismatch sample at slow (ss, 0 C, VRECT held at 1.45 V), an operating point with EN high converged to a bandgap state at about 37 % of the core current: VA and VB at 0.485 V, VREF 0.233 V, the OTA's tail node at 14 mV, and the canary at 0.415 V, and a 30 us transient stayed there. Cause: below the bipolars' knee VA, VB and VE8 simply follow the core current through R2, so VA equals VB at any current and the loop has no force there, while the start-up detector, an inverter on the canary, trips at a MOS threshold (0.33 V at ff, 70 C, 1.45 V to 0.48 V at ss, 0 C, 1.95 V) that lies inside that region, so it read the core as running. Fix: the detector now compares the canary with VE8. Below the knee the canary stays at 0.86 VE8 at every current and corner, and the detector releases at VC = VE8 + 40 to 55 mV, about 55 to 60 % of the core current, while a kick forced on holds VC at least 110 mV above VE8 from VRECT 1.3 V (12 mismatch seeds at ss, 1.3 V), so the kick still cannot hold itself on. The stuck die then starts to VREF 0.6066 V with REF_OK high, and the quiescent current rises by 71 nA (3.701 uA at tt).
 

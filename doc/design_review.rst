@@ -115,7 +115,7 @@ The plan was reviewed twice by reading and hand calculation, with no simulation.
    * - 21
      - Ten fixed samples cannot show a start-up failure of a few per cent of dies.
      - major
-     - The start-up is made to have no second state by construction (row 16). `make bgr-skew` runs bgr_start with the core's mirror and amplifier pair skewed by 3 sigma in all four sign combinations at slow and fast, and with 100 samples at fast. Every run met bandgap_startup (at most 0.100 %). These runs ramp VRECT from zero, so they did not reach the second state of row 16.
+     - The start-up is made to have no second state by construction (row 16). `make bgr-skew` runs bgr_start with the core's mirror and amplifier pair skewed by 3 sigma in all four sign combinations at slow and fast, and with 100 samples at fast. On the final bandgap every run met bandgap_startup (at most 0.259 %). These runs ramp VRECT from zero, so they do not reach a state that only an operating point finds, as the one of row 16 did.
      - make bgr-skew, recorded in the design log (Bandgap)
    * - 22
      - Wake-up at fast leaves VRECT near the 1.30 V floor.

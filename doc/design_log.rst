@@ -92,6 +92,8 @@ LDO
 
 A lower offset needs a soft start that does not move the tail under VREF's gate, and a bandgap pair whose gate capacitance does not load VB. Neither is built.
 
+**VREG spread over 100 samples.** `make vreg-spread` runs the line bench with 100 mismatch samples at typical and fast on the final blocks. VREG's highest value over the four windows (10 uA) has a mean of 1.2146 V and a sigma of 13.2 mV at typical (1.1780 to 1.2426 V) and 1.2152 V and 13.0 mV at fast (1.1789 to 1.2422 V). Its lowest value (30 uA, 1.45 V) has a mean of 1.1854 V and a sigma of 13.8 mV at typical (1.1459 to 1.2151 V) and 1.1857 V and 13.5 mV at fast (1.1470 to 1.2146 V). Every sample stays inside 1.14 to 1.26 V, but 3 sigma below the 30 uA mean is 1.144 V, so the 8 mV target is not met.
+
 Power-good comparator
 ---------------------
 

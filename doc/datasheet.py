@@ -22,6 +22,8 @@ SOURCES = {
 def source(bench):
     if bench in SOURCES:
         return SOURCES[bench]
+    if bench == "rect":
+        return "extracted rect_core"
     if bench in CARRIER_BENCHES:
         return "extracted rect_core, other blocks schematic"
     return "schematic"

@@ -50,6 +50,7 @@ def figure_of(size=(6.4, 3.6)):
 
 
 def save(figure, output, name, source):
+    source = re.sub(r"\S*?(build/)", r"\1", source)
     figure.text(0.01, 0.01, f"from {source}", fontsize=6, color="0.4")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     path = os.path.join(output, name)

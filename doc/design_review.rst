@@ -91,7 +91,7 @@ The plan was reviewed twice by reading and hand calculation, with no simulation.
      - The bandgap's start-up holds a mismatched core at VREF 0.32 V: the detector watched VREF, which the kick itself forces, so on some fast samples the kick never ended.
      - blocker
      - The detector watches the headroom canary, a copy of the core current, and trips at 25 to 40 % of it, while a full kick gives at least 65 % from VRECT 1.3 V, so the kick cannot hold itself on. A stretch and a Schmitt trigger make the kick all or nothing. Benches that judged a forced-on or EN-high operating point (coldstart, en_pulse, sleep, quiescent, bgr_start) now start from EN low or hold the forced state in a transient, and give no figure unless the regulator runs.
-     - bandgap_startup (10 samples at every corner); bandgap_release (bgr_hold: released from the kick state at VRECT 1.45 V and 1.95 V, 10 samples at every corner); harvest_m8 with a figure in all 30 runs, whose carrier start now follows a run woken from EN low; wakeup, coldstart and en_pulse rows with 10 samples at every corner. An operating point at slow found a second state at 37 % of the core current, which the detector reads as running (design log, "A second state at slow"); it is open in signoff/pending (bandgap_second_state).
+     - bandgap_startup (10 samples at every corner); bandgap_release (bgr_hold: released from the kick state at VRECT 1.45 V and 1.95 V, 10 samples at every corner); harvest_m8 with a figure in all 30 runs, whose carrier start now follows a run woken from EN low; wakeup, coldstart and en_pulse rows with 10 samples at every corner. An operating point at slow found a second state at 37 % of the core current, which the old detector read as running; the detector now compares the canary with VE8 and the state is gone (design log, "A second state at slow"). `make bgr-skew` and harvest_m8 at slow were run on this detector.
    * - 17
      - VREG is off centre (1.227 V at typical, 10 uA) and its mismatch sigma is 11.6 mV, so a fast die at 3 sigma reaches about 1.27 V.
      - major

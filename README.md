@@ -149,7 +149,7 @@ Two commands do all the set-up on a fresh machine:
 | `make harvest` | The main job: synthesises the sequencer, draws rect_core and runs the whole circuit with the extracted core at -10 dBm, typical (bench harvest_m10) |
 | `make test` | The tests: pytest on the measurements, then `signoff run signoff/elltag_supply.toml` over every transistor bench, the envelope model, the sequencer's bench and flow, every corner and every planted fault, then `signoff run signoff/rect_core.toml` on the drawn rectifier core (DRC, LVS, extraction, its row and its layout fault) |
 
-`.ci/run` prints `signoff/pending` and calls `make test`. The last whole `.ci/run`, on a clean clone of commit c7f6d55 with an empty HOME and nothing else running, took 1077 s of wall time on 8 cores (pytest, SIGNOFF OPEN for elltag_supply with every failing row on the pending list, SIGNOFF PASS for rect_core). The commits after it change only documents, the scripts and plots of the datasheet, and reasons in `signoff/pending`.
+`.ci/run` prints `signoff/pending` and calls `make test`. The last whole `.ci/run`, on a clean clone of commit c7f6d55 with an empty HOME and nothing else running, took 1077 s of wall time on 8 cores (pytest, SIGNOFF OPEN for elltag_supply with every failing row on the pending list, SIGNOFF PASS for rect_core). A second clean-clone `.ci/run` on commit 8b855f4, the last before this line, exited 0 in 1118 s with the same verdicts.
 
 ## Records outside CI
 

@@ -16,6 +16,14 @@ Rectifier
 
 **Core input capacitance after extraction.** On the extracted core the top-level network (Cm 10 x 10 um, Lm 110 nH) gave 21.35 uA at -10 dBm, typical, against 23.0 uA on the schematic, and 10.3 uA at slow. Cause: the drawn core adds input capacitance, and the match is high-Q. Fix: a grid over Cm and Lm on the extracted core in the rect bench, with the top level's estimated RF wire loads, gave Cm 9 x 9 um and Lm 115 nH (22.8 uA at tt, 18.0 uA at slow, 23.3 uA at fast), which the top level, the carrier benches and rect_m8 now use.
 
+**Match detuned by the capacitor corner.** At ss, 27 C with resistors and capacitors low (crossing ss_passives_low_145), rect_core gives 16.1 uA at -10 dBm against the 20 uA that rect_current holds at typical, while ss with typical passives gives 20.2 uA. Cause: the L-match is high-Q, because its Q is set by the ratio of the rectifier's input resistance to the antenna's, and the MIM's corners (1.778 to 2.231 fF/um2) move Cm and the core's coupling capacitors together, which shifts the resonance by several per cent. The slow corner (capacitors high) wants a smaller L times C and the crossing a larger one. Three attempts, each with the rect bench on the extracted core (`signoff sim ... rect --at cm_side=... --at lm=...`), did not find a match that serves both:
+
+1. Cm 9.5 x 9.5 um with Lm 115 nH gave 20.4 uA at the crossing, but 11.2 uA at slow and 21.5 uA at typical.
+2. A grid of Cm from 8.5 to 10 um and Lm from 105 to 125 nH at slow, typical and the crossing found no point with 20 uA at both slow and the crossing. Where slow is best (Cm 9 um, Lm 105 to 110 nH, 19.8 uA) the crossing gives 6 to 11 uA, and where the crossing is best (Cm 9.5 um, Lm 120 nH, 21.2 uA) slow gives 6.3 uA.
+3. A finer grid around the match (Cm 8.75 to 9.25 um, Lm 110 to 117.5 nH) puts the best common minimum at about 17 uA (Cm 9.25 um, Lm 112.5 nH gives 16.8 uA at slow and 17.1 uA at the crossing), against 18.0 and 16.1 uA for the present match.
+
+A Cm drawn as a vertical parallel-plate capacitor would not help, because the kit moves those with the same capacitor corner (0.856 to 1.144). The match is kept. At the crossing the whole tag still charges Cs at -10 dBm (harvest_m10: 1.52 uA from a VRECT preset of 1.45 V, VREG 1.216 V) and at -8 dBm (harvest_m8: 14.8 uA), because the 10 uA load and the 3.6 uA quiescent current need only 13.6 uA. The 20 uA target stays listed in ``signoff/pending``.
+
 Layout
 ------
 

@@ -13,16 +13,7 @@ alterparam carrier = 0
 alterparam preset_open = 1
 alterparam en_start = 0
 reset
-save v(xdut.xreg.xbgr.va) v(xdut.xreg.xbgr.vb) v(xdut.xreg.xbgr.pg) v(xdut.xreg.xbgr.od) v(xdut.xreg.xbgr.tail)
-+ v(xdut.xreg.xbgr.nt) v(xdut.xreg.xbgr.nb) v(xdut.xreg.xbgr.su) v(xdut.xreg.xbgr.sub) v(xdut.xreg.xbgr.pk)
-+ v(xdut.xreg.xbgr.vc) v(xdut.xreg.xbgr.tap) v(xdut.xreg.xbgr.co) v(xdut.xreg.xbgr.fo) v(xdut.xreg.xbgr.tm)
-+ v(xdut.xreg.xbgr.td) v(xdut.xreg.xbgr.tdb) v(xdut.xreg.xbgr.sa) v(xdut.xreg.xbgr.sb) v(xdut.xreg.xbgr.so)
-+ v(xdut.xreg.xbgr.sla) v(xdut.xreg.xbgr.slb) v(xdut.xreg.xbgr.sp) v(xdut.xreg.xbgr.ct) v(xdut.xreg.xbgr.cma)
-+ v(xdut.xreg.xbgr.ft) v(xdut.xreg.xbgr.fma)
-+ v(xdut.xreg.xldo.gate) v(xdut.xreg.xldo.left) v(xdut.xreg.xldo.right) v(xdut.xreg.xldo.mirror) v(xdut.xreg.xldo.tail)
-+ v(xdut.xreg.xpgc.div) v(xdut.xreg.xpgc.mir) v(xdut.xreg.xpgc.out1) v(xdut.xreg.xpgc.out2) v(xdut.xreg.xpgc.tail)
-+ v(xdut.xreg.xpgc.tailo) v(xdut.xreg.xpgc.miro) v(xdut.xreg.xpgc.out1o) v(xdut.xreg.xpgc.ovok) v(xdut.xreg.xpgc.uvok)
-+ v(xdut.xreg.vref) v(xdut.xreg.ib_ldo) v(xdut.xreg.ib_cmp) v(xdut.xreg.ref_ok) v(vreg)
+save all
 tran 10n 30u 0 10n
 let last = length(time) - 1
 let vref_held = v(xdut.xreg.vref)[last]

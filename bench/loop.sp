@@ -45,12 +45,7 @@ set wr_vecnames
 alterparam en_start = 0
 alterparam feed_scale = 1e-6
 reset
-save v(xbgr.va) v(xbgr.vb) v(xbgr.pg) v(xbgr.od) v(xbgr.tail) v(xbgr.nt) v(xbgr.nb) v(xbgr.su) v(xbgr.sub)
-+ v(xbgr.pk) v(xbgr.vc) v(xbgr.tap) v(xbgr.co) v(xbgr.fo) v(xbgr.tm) v(xbgr.td) v(xbgr.tdb) v(xbgr.sa)
-+ v(xbgr.sb) v(xbgr.so) v(xbgr.sla) v(xbgr.slb) v(xbgr.sp) v(xbgr.ct) v(xbgr.cma) v(xbgr.ft) v(xbgr.fma)
-+ v(xldo.gate) v(xldo.left) v(xldo.right) v(xldo.mirror) v(xldo.tail)
-+ v(xpgc.div) v(xpgc.mir) v(xpgc.out1) v(xpgc.out2) v(xpgc.tail) v(xpgc.tailo) v(xpgc.miro) v(xpgc.out1o)
-+ v(xpgc.ovok) v(xpgc.uvok) v(vref) v(ib_ldo) v(ib_cmp) v(ref_ok) v(vreg) v(en)
+save all
 tran 10n 25u 0 10n
 let last = length(time) - 1
 let vref_woken = v(vref)[last]

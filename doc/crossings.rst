@@ -35,7 +35,7 @@ The corners of the sign-off run are tt (1.7 V, 27 C), slow (ss, 1.45 V, 0 C) and
 Rectifier and limiter
 ---------------------
 
-Command: ``make crossings``, which runs ``signoff sim bench/crossings.toml`` on the benches below, one crossing a call, with no mismatch samples, into build/crossings. The figures are from the run on the final bandgap, LDO and pgcomp.
+Command: ``make crossings``, which runs ``signoff sim bench/crossings.toml`` on the benches below, one crossing a call, with no mismatch samples, into build/crossings. The rect_core figures are from the run on the final bandgap, LDO and pgcomp. The limiter figures are from ``signoff sim bench/crossings.toml limiter_step limiter_leak limiter_loop --corner C --samples 0 -j 2`` at ss_cold, ff_hot_low, ss_passives_low_145 and ff_passives_high_145 on the limiter with the wide gate driver.
 
 The rect bench presets VRECT to 1.40 V and 1.50 V and the limiter benches set VRECT themselves, so the two VRECT ends of each passives crossing give the same figures.
 
@@ -49,26 +49,26 @@ The rect bench presets VRECT to 1.40 V and 1.50 V and the limiter benches set VR
      - Limiter phase margin (deg)
    * - ss_cold
      - 20.19
-     - 0.066
-     - 1.886
-     - 86.0
+     - 0.065
+     - 1.840
+     - 83.3
    * - ff_hot_low
      - 23.31
-     - 0.232
-     - 1.867
-     - 75.7
+     - 0.228
+     - 1.804
+     - 82.8
    * - ss_passives_low
      - 16.12 (miss)
      - 0.087
-     - 1.960 (miss)
-     - 85.2
+     - 1.905
+     - 85.5
    * - ff_passives_high
      - 22.30
-     - 0.183
-     - 1.757
-     - 81.5
+     - 0.180
+     - 1.709
+     - 81.4
 
-Two figures miss the limits of the project's own rows there. rect_core gives 16.1 uA at -10 dBm with resistors and capacitors low, against the 20 uA design target that rect_current holds at typical alone, while ss with typical passives gives 20.2 uA. This points at the L-match, whose Cm and the core's coupling capacitors are MIM, and it has not been analysed further. The -8 dBm row of the drawn core (rect_core_output, 21 uA at every corner) is run at the sign-off corners only, and the harvest rows have no corner with capacitors low. The limiter's peak after the field step reaches 1.960 V against the 1.95 V of limiter_step_peak with resistors and capacitors low. A DC sweep of the limiter at that crossing puts its clamp at 1.774 V from 10 to 300 uA, about 90 mV above the knee of 1.686 V that the model bench fits at typical (the share of the low poly resistance in the reference branch and of the process was not separated), and VRECT then rises about 185 mV further at 140 mV/us before the shunt takes the 250 uA. Two attempts did not mend it: a shunt twice as wide (W = 40 um) gave 1.954 V, and a smaller comparator hold capacitor (9 x 9 um) gave 1.965 V with the fast corner's phase margin down from 75 to 54 degrees. Both are listed in ``signoff/pending``.
+One figure misses the limits of the project's own rows there, and one was mended. rect_core gives 16.1 uA at -10 dBm with resistors and capacitors low, against the 20 uA design target that rect_current holds at typical alone, while ss with typical passives gives 20.2 uA. This points at the L-match, whose Cm and the core's coupling capacitors are MIM, and it has not been analysed further. The -8 dBm row of the drawn core (rect_core_output, 21 uA at every corner) is run at the sign-off corners only, and the harvest rows have no corner with capacitors low. This miss is listed in ``signoff/pending``. The limiter's peak after the field step reached 1.960 V against the 1.95 V of limiter_step_peak with resistors and capacitors low. There the knee lies 88 mV above the 1.686 V of typical, of which RB's low sheet resistance gives 52 mV and ss 35 mV. The 185 mV of overshoot above the clamp came from CMP, which the comparator's 10 to 30 nA could not pull down in time, and not from the gate driver's slew. A shunt twice as wide (W = 40 um) gave 1.954 V, and a smaller comparator hold capacitor (9 x 9 um) gave 1.965 V with the fast corner's phase margin down from 75.7 to 53.5 degrees. A gate driver four times as wide (MP2 at W = 4 um, with MPD and MPDB at 8 um and RB trimmed to keep the typical knee) needs 140 mV less source-gate voltage at the peak and mended it, with 1.905 V. The knee at that crossing is still 1.779 V, because RB's share is unchanged. The limiter section of the design log gives the figures of all three attempts.
 
 Bandgap, LDO, comparator and sequencer
 --------------------------------------

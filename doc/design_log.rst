@@ -166,3 +166,53 @@ Limiter
 **Dead zone at the gate driver.** With the limiter off, the comparator node sat at VRECT, and a field step overshot by about 300 mV. Fix: a clamp diode holds the node one lvt drop below VRECT, with a matching diode in the reference branch so that the mirror ratio is kept.
 
 **No phase margin.** Without a hold capacitor at the comparator node, a field step pulled VRECT down to 0.9 V. Fix: a 0.29 pF MIM at that node; 1.25 pF gave more margin but a tail well over 5 us.
+
+**Field-step peak at ss with passives low.** At the crossing ss_passives_low_145 (ss, 27 C, resistors and capacitors low) limiter_step peaked at 1.960 V against the 1.95 V of limiter_step_peak. DC sweeps of the limiter alone, fed through 1 ohm as in the model bench, put its knee at 1.7736 V there against 1.6861 V at tt. With RB's segments lengthened by 325/277 (the kit's typical over low sheet resistance of res_high_po), the knee at that crossing falls to 1.7211 V, within 1 mV of ss with typical passives (1.7205 V). RB's low corner therefore gives 52 mV of the 88 mV and ss gives 35 mV, while RG's low corner moves the knee by less than 1 mV. RB weighs so much because the sense copy grows only e-fold in about 280 mV at ss and the reference copy also grows with VRECT, so the knee moves about 330 mV for each e-fold in RB.
+
+The 185 mV from the clamp to the peak all comes from the comparator. At the peak, MP2's source-gate voltage is within 0.2 mV of the 0.801 V that the DC sweep needs for the same GATE voltage, and the current into GATE's capacitance is 35 nA of MP2's 2.36 uA, so the gate driver's slew adds nothing. CMP, though, stands at 1.160 V against 0.975 V at DC. During the ramp MPC pulls CMP up with VRECT, and past the trip the sense copy (57 to 117 nA) outgrows the reference copy (69 to 89 nA) so slowly that only 10 to 30 nA discharge CX. The shunt takes the step once VRECT itself has raised MP2's source-gate voltage from 0.58 V at the knee to 0.80 V.
+
+Three attempts were made, each run with ``signoff sim bench/crossings.toml limiter_step limiter_leak limiter_loop --corner C --samples 0 -j 2`` at the crossings named and, where a sign-off corner is named, ``signoff sim signoff/elltag_supply.toml BENCH --corner C -j 2``. The first two were first recorded only in the crossing record and were run again on copies of the limiter to give the figures below.
+
+*Wider shunt, not kept.* XMSH at W = 40 um gave a peak of 1.954 V and 81.2 degrees at ss_passives_low_145, and 1.860 V and 75.0 degrees at ff_hot_low. The peak stays above 1.95 V because the shunt was never the limit. It only needs a little less GATE voltage, which the held CMP still reaches late.
+
+*Smaller hold capacitor, failed.* XCX at 9 x 9 um gave 1.965 V at ss_passives_low_145, and the phase margin at fast fell from 75.7 to 53.5 degrees (limiter_loop, fast). The smaller capacitor lets CMP follow VRECT more closely during the ramp, so the peak rises, and the comparator's zero moves towards the loop crossing.
+
+*Wide gate driver, kept.* MP2 went from W = 1 to 4 um, so its gm/ID at 1.8 uA rises from 7 to 12 and it needs 0.659 V instead of 0.801 V of source-gate voltage for the shunt's 250 uA. MPD and MPDB went from W = 2 to 8 um, which keeps MP2's idle current (142 nA at 1.6 V, typical) and the leakage at 1.45 V. The wider lvt diodes drop less and raised the knee by 14 mV, so RB's segments went from 1400 to 1470 um, which returns the typical knee to 1.685 V. In the scratch step deck, MP2 at 2 um and 8 um (with RB unchanged) gave 1.934 V and 1.931 V at ss_passives_low_145, against 1.915 V at 4 um. The peak at ss_passives_low_145 is now 1.905 V. The knee there is 1.779 V, and 123 mV of overshoot remains, again all at CMP. The rows run after the change are below, with main's limiter in the same runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Figure
+     - Main
+     - Wide gate driver
+   * - limiter_step, ss_passives_low_145 / ss_cold / ff_hot_low / ff_passives_high_145
+     - peak (V)
+     - 1.960 / 1.886 / 1.867 / 1.757
+     - 1.905 / 1.840 / 1.804 / 1.709
+   * - limiter_step, tt / slow / fast
+     - peak (V)
+     - 1.854 / 1.853 / 1.867
+     - 1.803 / 1.809 / 1.804
+   * - limiter_loop, tt / slow / fast
+     - phase margin (deg)
+     - 83.3 / 85.4 / 75.7
+     - 83.3 / 82.2 / 82.8
+   * - limiter_leak, tt / slow / fast, 10 samples
+     - worst (uA)
+     - 0.138 / 0.071 / 0.252
+     - 0.132 / 0.068 / 0.245
+   * - clamp_0dbm, tt / slow
+     - Cs current (uA)
+     - -2400 / -2588
+     - -2503 / -2699
+   * - harvest_m10, tt
+     - Cs current (uA), VREG (V)
+     - 8.672, 1.2109 to 1.2111
+     - 8.674, 1.2109 to 1.2111
+   * - model, tt / slow
+     - model_agreement (%), pie_ripple (mV)
+     - 0.381 / 1.836, 0.494 / 0.502
+     - 0.381 / 1.836, 0.509 / 0.506
+
+The planted fault still applies (five lines lower) and limiter_leak at fast fails with it (1906 uA). The crossings with passives low still put the knee about 93 mV above typical, because RB's share is unchanged. A reference that does not follow the poly resistance would remove that share and is not built.

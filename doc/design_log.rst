@@ -223,4 +223,4 @@ Three attempts were made, each run with ``signoff sim bench/crossings.toml limit
      - 0.381 / 1.836, 0.494 / 0.502
      - 0.381 / 1.836, 0.509 / 0.506
 
-The planted fault still applies (five lines lower) and limiter_leak at fast fails with it (1906 uA). The crossings with passives low still put the knee about 93 mV above typical, because RB's share is unchanged. A reference that does not follow the poly resistance would remove that share and is not built.
+The planted fault limiter_shunt_gate names the shunt's new line, and limiter_leak at fast fails with it (1906 uA). The crossings with passives low still put the knee about 93 mV above typical, because RB's share is unchanged. A reference that does not follow the poly resistance would remove that share and is not built.

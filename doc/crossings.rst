@@ -68,7 +68,7 @@ The rect bench presets VRECT to 1.40 V and 1.50 V and the limiter benches set VR
      - 1.709
      - 81.4
 
-One figure misses the limits of the project's own rows there, and one was mended. rect_core gives 16.1 uA at -10 dBm with resistors and capacitors low, against the 20 uA design target that rect_current holds at typical alone, while ss with typical passives gives 20.2 uA. The cause is the L-match, which is high-Q, and whose Cm moves with the core's coupling capacitors in the MIM's corner. Grids of Cm and Lm in the rect bench found no match with 20 uA both there and at the slow corner (capacitors high), and the best common minimum is about 17 uA (design log, Rectifier). The whole tag still charges Cs at that crossing: harvest_m10 gives 1.52 uA with VREG at 1.216 V, and harvest_m8 gives 14.8 uA (``signoff sim bench/crossings.toml harvest_m10 harvest_m8 --corner ss_passives_low_145 --samples 0``, on the limiter before its gate driver was widened). The -8 dBm row of the drawn core (rect_core_output, 21 uA at every corner) is run at the sign-off corners only. This miss is listed in ``signoff/pending``. The limiter's peak after the field step reached 1.960 V against the 1.95 V of limiter_step_peak with resistors and capacitors low. There the knee lies 88 mV above the 1.686 V of typical, of which RB's low sheet resistance gives 52 mV and ss 35 mV. The 185 mV of overshoot above the clamp came from CMP, which the comparator's 10 to 30 nA could not pull down in time, and not from the gate driver's slew. A shunt twice as wide (W = 40 um) gave 1.954 V, and a smaller comparator hold capacitor (9 x 9 um) gave 1.965 V with the fast corner's phase margin down from 75.7 to 53.5 degrees. A gate driver four times as wide (MP2 at W = 4 um, with MPD and MPDB at 8 um and RB trimmed to keep the typical knee) needs 140 mV less source-gate voltage at the peak and mended it, with 1.905 V. The knee at that crossing is still 1.779 V, because RB's share is unchanged. The limiter section of the design log gives the figures of all three attempts.
+One figure misses the limits of the project's own rows there, and one was mended. rect_core gives 16.1 uA at -10 dBm with resistors and capacitors low, against the 20 uA design target that rect_current holds at typical alone, while ss with typical passives gives 20.2 uA. The cause is the L-match, which is high-Q, and whose Cm moves with the core's coupling capacitors in the MIM's corner. Grids of Cm and Lm in the rect bench found no match with 20 uA both there and at the slow corner (capacitors high), and the best common minimum is about 17 uA (design log, Rectifier). The whole tag still charges Cs at that crossing: harvest_m10 gives 1.52 uA with VREG at 1.216 V, and harvest_m8 gives 14.8 uA (``signoff sim bench/crossings.toml harvest_m10 harvest_m8 --corner ss_passives_low_145 --samples 0``). The -8 dBm row of the drawn core (rect_core_output, 21 uA at every corner) is run at the sign-off corners only. This miss is listed in ``signoff/pending``. The limiter's peak after the field step reached 1.960 V against the 1.95 V of limiter_step_peak with resistors and capacitors low. There the knee lies 88 mV above the 1.686 V of typical, of which RB's low sheet resistance gives 52 mV and ss 35 mV. The 185 mV of overshoot above the clamp came from CMP, which the comparator's 10 to 30 nA could not pull down in time, and not from the gate driver's slew. A shunt twice as wide (W = 40 um) gave 1.954 V, and a smaller comparator hold capacitor (9 x 9 um) gave 1.965 V with the fast corner's phase margin down from 75.7 to 53.5 degrees. A gate driver four times as wide (MP2 at W = 4 um, with MPD and MPDB at 8 um and RB trimmed to keep the typical knee) needs 140 mV less source-gate voltage at the peak and mended it, with 1.905 V. The knee at that crossing is still 1.779 V, because RB's share is unchanged. The limiter section of the design log gives the figures of all three attempts.
 
 Bandgap, LDO, comparator and sequencer
 --------------------------------------

@@ -66,6 +66,23 @@ Bandgap
 
 **Headroom canary spread.** The canary trips at VRECT 1.32, 1.34 and 1.36 V at ss, tt and ff (DC sweeps), and at 1.285 to 1.395 V over 12 fast mismatch seeds, mostly from the headroom comparator's offset, so some fast dies drop REF_OK while Cs sags to about 1.34 V during wake-up (4 of 10 wakeup runs at fast). Two attempts did not mend it. A larger comparator narrowed the fast spread to 1.355 to 1.395 V but moved its centre up. The same comparator with a lower canary level brought fast to 1.25 to 1.30 V, but slow then tripped at 1.205 to 1.255 V, where VREF itself already fails, and two slow dies never tripped. Because fast trips about 45 mV above slow while the slow core's own floor is 1.2 to 1.26 V, a canary that measures only drain headroom cannot trip below 1.30 V on every fast die and still guard VREF at slow. It stays open, with the wakeup rows, in ``signoff/pending``.
 
+**Canary referred partly to VBE.** Slow VRECT ramps (1 mV/us, bandgap alone, EN high, 20 mismatch seeds at ss/0 C, tt/27 C and ff/70 C with the corners' resistor and capacitor settings) showed that the slow core's floor, where VREF moves by 1 %, is set by the OTA input pair, whose drains (PG and OD) run down onto the tail node, and lies at 1.14 to 1.27 V at ss, 1.06 to 1.12 V at tt and 1.02 to 1.04 V at ff. The canary's own knee sits about 30 mV higher at ff than at ss, because its saturation voltage grows with temperature, so the comparator's reference was made to fall with VBE instead. Three of the eight reference-side units of the headroom comparator take a tap at 0.94 VB (the first R2B segment split at 400 of 1000) and five take VREF, and TAP was raised to about 10 % above VREF (XRCT_2 1145, XRCB_3 1245, the total length unchanged for the start-up detector). With units of W/L 2/4 and a mirror of 2/8 (twice each), the ramps gave CO trips of 1.287 to 1.308 V at ss, 1.239 to 1.266 V at tt and 1.225 to 1.256 V at ff, at least 30 mV above each slow seed's own floor. `signoff sim signoff/elltag_supply.toml wakeup --corner fast --samples 10` then gave a figure in all 10 runs (VRECT at 25 us 1.3453 to 1.3602 V), but the larger gates loaded VB and slowed the comparator: bandgap_startup missed at slow (up to 2.97 %) and fast (1.08 %), wakeup_power_good missed at slow (20.8 us, and 8 of 10 samples up to 23.8 us), and 2 of 10 brownout runs at slow gave no figure (PG low before the ramp). This sizing was not kept.
+
+**Canary referred partly to VBE, small units.** The same comparator with units of W/L 1/2 and a mirror of 1/2 (twice each) gave CO trips of 1.269 to 1.310 V at ss, 1.219 to 1.258 V at tt and 1.197 to 1.239 V at ff over 11 seeds of the same ramps, and REF_OK fell at 1.257 to 1.297 V at ss, 9 mV or more above each seed's own floor. With this bandgap, `signoff sim signoff/elltag_supply.toml BENCH --corner CORNER --samples 10 -j 2` gave the following, and `quiescent` at tt (3.693 uA) and `sleep` at tt (1.76 nA) and fast (62.6 nA) were met as well. coldstart at fast peaked at 1.2065 to 1.2624 V, with one sample above 1.26 V as on the pending row coldstart_overvoltage (1.2773 V before), and harvest_m8 was not run on it. This sizing is kept.
+
+=========  ======  ===========================================================
+Bench      Corner  Figures over the 10 samples
+=========  ======  ===========================================================
+wakeup     fast    every run measured, settle 8.69 to 9.78 us, PG 10.24 to 12.62 us, VRECT at 25 us 1.327 to 1.342 V
+wakeup     tt      settle 9.91 to 11.50 us, PG 11.83 to 14.91 us, VRECT at 25 us 1.383 to 1.391 V
+wakeup     slow    settle 11.85 to 14.13 us, PG 14.30 to 18.11 us, VRECT at 25 us 1.407 to 1.416 V
+brownout   slow    VREG at the fall of PG 1.1844 to 1.2144 V
+brownout   fast    VREG at the fall of PG 1.1662 to 1.1998 V
+bgr_start  slow    0.0021 to 0.870 %
+bgr_start  fast    0.039 to 0.184 %
+bgr_hold   slow    0.00002 to 0.0047 %
+=========  ======  ===========================================================
+
 LDO
 ---
 

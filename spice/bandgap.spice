@@ -44,7 +44,8 @@ XR2A_3 r2a_2 r2a_3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XR2A_4 r2a_3 r2a_4 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XR2A_5 r2a_4 r2a_5 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XR2A_6 r2a_5 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1360.0
-XR2B_1 VB r2b_1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XR2B_1 VB r2b_t VSS sky130_fd_pr__res_high_po w=0.35 l=400 $ tap at 0.94 VB for the headroom comparator
+XR2B_T r2b_t r2b_1 VSS sky130_fd_pr__res_high_po w=0.35 l=600
 XR2B_2 r2b_1 r2b_2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XR2B_3 r2b_2 r2b_3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XR2B_4 r2b_3 r2b_4 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
@@ -176,23 +177,41 @@ XMSQ_1 PQ KICK VA VSS sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.7
 
 * headroom canary
 * Run a core-source copy into 5.6 Mohm so that its drain sits near 1.0 V and it leaves saturation at about 1.3 V, before the OTA input runs out of drain voltage.
-* TAP sits about 5 % above VREF while the canary is in saturation, and HY lowers it by 2 % while REF_OK is low.
+* TAP sits about 10 % above VREF while the canary is in saturation, so the comparator trips where TAP falls fastest, and HY lowers it by 2 % while REF_OK is low.
 XRSC_1 VRECT SC VSS sky130_fd_pr__res_high_po w=0.35 l=1000.0
 XMPC_1 mpc_1 PG SC VRECT sky130_fd_pr__pfet_01v8_lvt w=6 l=15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMPC_2 VC PG mpc_1 VRECT sky130_fd_pr__pfet_01v8_lvt w=6 l=15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XRCT_1 VC rct_1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRCT_2 rct_1 TAP VSS sky130_fd_pr__res_high_po w=0.35 l=1245
+XRCT_2 rct_1 TAP VSS sky130_fd_pr__res_high_po w=0.35 l=1145
 XRCB_1 TAP rcb_1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XRCB_2 rcb_1 rcb_2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRCB_3 rcb_2 HY VSS sky130_fd_pr__res_high_po w=0.35 l=1145
+XRCB_3 rcb_2 HY VSS sky130_fd_pr__res_high_po w=0.35 l=1245
 XRCH_1 HY VSS VSS sky130_fd_pr__res_high_po w=0.35 l=60
 XMHY_1 HY TDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * headroom comparator, CO low when TAP falls below VREF
-XMCA_1 CMA TAP CT VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCB_1 CO VREF CT VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Three of the eight reference-side units take 0.94 VB instead of VREF, so the reference falls with VBE at hot and fast dies, where the canary's own knee sits about 30 mV higher.
+* Keep the units at W/L 1/2, because W/L 2/4 units loaded VB enough to slow the core's start-up at slow.
+XMCA_1 CMA TAP CT VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCA_2 CMA TAP CT VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCA_3 CMA TAP CT VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCA_4 CMA TAP CT VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCA_5 CMA TAP CT VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCA_6 CMA TAP CT VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCA_7 CMA TAP CT VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCA_8 CMA TAP CT VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCB_1 CO VREF CT VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCB_2 CO VREF CT VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCB_3 CO VREF CT VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCB_4 CO VREF CT VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCB_5 CO VREF CT VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCV_1 CO r2b_t CT VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCV_2 CO r2b_t CT VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCV_3 CO r2b_t CT VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCLA_1 CMA CMA VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCLA_2 CMA CMA VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCLB_1 CO CMA VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCLB_2 CO CMA VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCT_1 CT NT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VREF floor comparator

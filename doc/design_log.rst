@@ -103,6 +103,15 @@ Power-good comparator
 
 **PG low on regulating dies.** In the wakeup, coldstart, en_pulse and droop benches with mismatch, the same three dies at every corner held PG low while VREG was 1.23 to 1.24 V. Cause: the overvoltage comparator's input-referred offset was 20.8 mV sigma at VREG, about twice what the window allowed, so its 1.25 V trip reached regulating dies. Fix: both comparators' input pairs go from W/L 4/1 to 16/4 and their mirrors from 1/2 to 4/8, and the divider is set for a falling point of 1.159 V, a rising point of 1.176 V and an overvoltage trip of 1.258 V (release 1.254 V), each with an offset of 4.5 to 4.9 mV sigma at VREG (bandgap and pgcomp with VREG ramped at 0.4 mV/us, 10 seeds). The comparator's delay grows from about 0.7 to 3 us. Because the falling point follows VREF, its absolute spread is 9.5 mV sigma, so a die with a low VREF can fall as low as 1.1395 V.
 
+**Window still too wide (third attempt).** On one slow die of en_pulse the LDO settles VREG at 1.194 V and PG never rises, because that die's rising point lies above 1.194 V. The 17 mV hysteresis leaves the nominal rising point only about 10 mV below the lowest nominal regulated VREG. The trip points were measured on a bench copy that holds only the bandgap and pgcomp, with VREG ramped at 0.4 mV/us and steps to 1.15 V and 1.185 V for the delay. Each trip is scaled by the die's own VREF, so its spread is pgcomp's offset at VREG. That copy gives the present pgcomp 3.52 to 3.69 mV sigma for the falling point and 5.27 to 5.59 mV for the overvoltage trip (10 seeds at tt, slow and fast), and 3.47 and 4.87 mV over 30 seeds at tt. The kit's Vt mismatch is 10.89 mV um for pfet_01v8_lvt against 3.36 mV um for nfet_01v8, so the 64 um2 pair holds most of the offset (about 3.0 to 3.7 mV at VREG), the 32 um2 mirror 0.7 to 1.3 mV and the divider about 0.5 mV. Over the same 30 seeds, a pair of 800 um2 brought the falling point to 1.78 mV, while a mirror of 400 um2 left it at 3.39 mV. Four cuts were tried, and none was taken, so pgcomp is unchanged.
+
+1. Pair at 16/8 in both comparators, and a narrower hysteresis (XRB2 at 18 um, XMHYS at 1/0.5): the falling point's offset was 2.76 to 3.00 mV and the overvoltage trip's 4.41 to 4.63 mV, with trips of 1.1590, 1.1667 and 1.2586 V at tt. `signoff sim signoff/elltag_supply.toml bgr_start --corner slow --samples 10` missed on 4 of 10 samples (up to 1.327 %), because the VREF-side gates doubled, and en_pulse at slow lost 2 of 10 runs.
+2. VREF-side gates kept at 16/4, the DIV side built from four such units (two in parallel of two in series, same W/L), a 100 nA tail, an lvt second stage and a trimmed divider: bgr_start at slow met its row (0.036 to 0.819 %), but en_pulse at slow still lost 2 of 10 runs. The 256 um2 of DIV-side gate made DIV lag VREG by 50 to 100 mV during the soft start, so PG rose about 3 us after VREG was within 2 %.
+3. The same with a 14 x 14 um MIM from VREG to DIV: en_pulse at slow still lost 2 of 10 runs.
+4. The MIM at 20 x 20 um: the falling point's offset was 2.64 to 2.89 mV and the overvoltage trip's 3.66 to 3.83 mV (10 seeds), with trips of 1.1593, 1.1646 and 1.2572 V (release 1.2542 V) at tt, 1.1602, 1.1656 and 1.2582 V at slow, and 1.1577, 1.1630 and 1.2557 V at fast. `signoff sim signoff/elltag_supply.toml en_pulse --corner slow --samples 10` met on all 10 runs (15.21 to 17.04 us), but `signoff sim signoff/elltag_supply.toml droop --corner slow --samples 10` lost droop_power_good on sample 1. That die holds VREG at 1.172 V through the 30 uA step, and PG fell from 27.06 to 27.44 us, because with DIV no longer filtered the comparator answers within about 1 us. A 16 x 16 um MIM lost the same droop sample (PG low from 26.58 to 27.75 us) and 1 of 10 en_pulse runs at slow.
+
+The offset and the rising point are within reach, but a DIV-side pair large enough for the offset needs DIV sped up for the wake-up, and VREG under a 30 uA step at slow sits only about 13 mV above the nominal falling point, so the droop row rests on the comparator's delay. Only the runs named above were made. Brownout, wakeup, coldstart, quiescent, droop at tt and en_pulse at tt and fast were not run on any cut, and bgr_start was not run on cuts 3 and 4.
+
 Sequencer
 ---------
 

@@ -133,7 +133,7 @@ XMSUC_2 DN VC SUT SUT sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.5
 XMSUV_1 SUM VE8 SUT SUT sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the canary side, 2 um2 for offset
 XMSUN_1 SUM SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror 1 : 1
 XMSUN_2 DN SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDIP_1 DNB DN VRECT VRECT sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, DN high is only about 1 V
+XMDIP_1 DNB DN VRECT VRECT sky130_fd_pr__pfet_01v8_hvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, because DN high is only the pair's VSG, 0.55 V at ff, 70 C
 XMDIN_1 DNB DN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, trips at DN 0.1 to 0.5 V
 
 * kick stretch

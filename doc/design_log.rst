@@ -72,7 +72,7 @@ Bandgap
 
 **Late kick on the ramp.** With an hvt enable the new detector was biased only from VRECT 1.4 V at ss, 0 C, so the kick started at 9 us, and the LDO's soft start still moved VREF at 20 us (0.65 to 0.88 % on 4 of 10 slow bgr_start samples). Fix: an lvt enable and a second stretch unit, so the kick starts at VRECT 1.1 V. `signoff sim signoff/elltag_supply.toml bgr_start --corner slow --samples 10` then gave 0.022 to 0.636 %.
 
-**Headroom canary spread.** The canary trips at VRECT 1.32, 1.34 and 1.36 V at ss, tt and ff (DC sweeps), and at 1.285 to 1.395 V over 12 fast mismatch seeds, mostly from the headroom comparator's offset, so some fast dies drop REF_OK while Cs sags to about 1.34 V during wake-up (4 of 10 wakeup runs at fast). Two attempts did not mend it. A larger comparator narrowed the fast spread to 1.355 to 1.395 V but moved its centre up. The same comparator with a lower canary level brought fast to 1.25 to 1.30 V, but slow then tripped at 1.205 to 1.255 V, where VREF itself already fails, and two slow dies never tripped. Because fast trips about 45 mV above slow while the slow core's own floor is 1.2 to 1.26 V, a canary that measures only drain headroom cannot trip below 1.30 V on every fast die and still guard VREF at slow. It stays open, with the wakeup rows, in ``signoff/pending``.
+**Headroom canary spread.** The canary trips at VRECT 1.32, 1.34 and 1.36 V at ss, tt and ff (DC sweeps), and at 1.285 to 1.395 V over 12 fast mismatch seeds, mostly from the headroom comparator's offset, so some fast dies drop REF_OK while Cs sags to about 1.34 V during wake-up (4 of 10 wakeup runs at fast). Two attempts did not mend it. A larger comparator narrowed the fast spread to 1.355 to 1.395 V but moved its centre up. The same comparator with a lower canary level brought fast to 1.25 to 1.30 V, but slow then tripped at 1.205 to 1.255 V, where VREF itself already fails, and two slow dies never tripped. Because fast trips about 45 mV above slow while the slow core's own floor is 1.2 to 1.26 V, a canary that measures only drain headroom cannot trip below 1.30 V on every fast die and still guard VREF at slow. These floor figures came from DC sweeps, which jump between solutions in this circuit, and the transient ramps of the next entry put the slow floor at 1.14 to 1.27 V. The third attempt, in the next two entries, refers part of the comparison to VBE and mends the wakeup rows.
 
 **Canary referred partly to VBE.** Slow VRECT ramps (1 mV/us, bandgap alone, EN high, 20 mismatch seeds at ss/0 C, tt/27 C and ff/70 C with the corners' resistor and capacitor settings) showed that the slow core's floor, where VREF moves by 1 %, is set by the OTA input pair, whose drains (PG and OD) run down onto the tail node, and lies at 1.14 to 1.27 V at ss, 1.06 to 1.12 V at tt and 1.02 to 1.04 V at ff. The canary's own knee sits about 30 mV higher at ff than at ss, because its saturation voltage grows with temperature, so the comparator's reference was made to fall with VBE instead. Three of the eight reference-side units of the headroom comparator take a tap at 0.94 VB (the first R2B segment split at 400 of 1000) and five take VREF, and TAP was raised to about 10 % above VREF (XRCT_2 1145, XRCB_3 1245, the total length unchanged for the start-up detector). With units of W/L 2/4 and a mirror of 2/8 (twice each), the ramps gave CO trips of 1.287 to 1.308 V at ss, 1.239 to 1.266 V at tt and 1.225 to 1.256 V at ff, at least 30 mV above each slow seed's own floor. `signoff sim signoff/elltag_supply.toml wakeup --corner fast --samples 10` then gave a figure in all 10 runs (VRECT at 25 us 1.3453 to 1.3602 V), but the larger gates loaded VB and slowed the comparator: bandgap_startup missed at slow (up to 2.97 %) and fast (1.08 %), wakeup_power_good missed at slow (20.8 us, and 8 of 10 samples up to 23.8 us), and 2 of 10 brownout runs at slow gave no figure (PG low before the ramp). This sizing was not kept.
 
@@ -90,6 +90,8 @@ bgr_start  slow    0.0021 to 0.870 %
 bgr_start  fast    0.039 to 0.184 %
 bgr_hold   slow    0.00002 to 0.0047 %
 =========  ======  ===========================================================
+
+**Start-up detector that did not flip at 1.95 V.** With EN stepped at VRECT 1.95 V and 70 C, one fast die of 10 (the sleep bench with mismatch, `signoff sim signoff/elltag_supply.toml sleep --corner fast --samples 10`) never started the bandgap, and a bench copy with the bandgap alone lost 5 of 30 seeds. Cause: while the core is dead, DN can rise only to the detector pair's tail, about one VSG of the pair (0.55 V at ff, 70 C), and at VRECT 1.95 V the hvt pull-up of the DN inverter (W/L 0.42/4) has 1.4 V of overdrive, so on some dies DNB stayed at 1.5 V and the kick never started. No CI bench stepped EN at 1.95 V with mismatch, because wakeup runs from 1.7 V and bgr_start ramps VRECT. Fix: the pull-up is 0.42/16. All 30 seeds of the bench copy and all 10 sleep samples then start (55 to 73 nA of sleep current), bgr_start at slow gives 0.0037 to 0.895 % and at fast 0.038 to 0.184 %, bgr_hold at slow at most 0.0047 %, and wakeup at fast meets its rows on all 10 samples. The project row sleep_current_mismatch now runs the sleep bench with 10 samples at fast, and it gives no figure on the die that failed.
 
 LDO
 ---
@@ -126,7 +128,7 @@ Power-good comparator
 
 **PG high on an overvoltage rail.** With the second-cut bandgap, PG rose at 11.6 us in the coldstart bench while VREG was 1.69 V. Cause: pgcomp compared VREG against its low threshold only. Fix: a second comparator on a lower tap of the same divider drops PG_RAW above 1.25 V, so PG is high only inside the 5 % window.
 
-**PG low on regulating dies.** In the wakeup, coldstart, en_pulse and droop benches with mismatch, the same three dies at every corner held PG low while VREG was 1.23 to 1.24 V. Cause: the overvoltage comparator's input-referred offset was 20.8 mV sigma at VREG, about twice what the window allowed, so its 1.25 V trip reached regulating dies. Fix: both comparators' input pairs go from W/L 4/1 to 16/4 and their mirrors from 1/2 to 4/8, and the divider is set for a falling point of 1.159 V, a rising point of 1.176 V and an overvoltage trip of 1.258 V (release 1.254 V), each with an offset of 4.5 to 4.9 mV sigma at VREG (bandgap and pgcomp with VREG ramped at 0.4 mV/us, 10 seeds). The comparator's delay grows from about 0.7 to 3 us. Because the falling point follows VREF, its absolute spread is 9.5 mV sigma, so a die with a low VREF can fall as low as 1.1395 V.
+**PG low on regulating dies.** In the wakeup, coldstart, en_pulse and droop benches with mismatch, the same three dies at every corner held PG low while VREG was 1.23 to 1.24 V. Cause: the overvoltage comparator's input-referred offset was 20.8 mV sigma at VREG, about twice what the window allowed, so its 1.25 V trip reached regulating dies. Fix: both comparators' input pairs go from W/L 4/1 to 16/4 and their mirrors from 1/2 to 4/8, and the divider is set for a falling point of 1.159 V, a rising point of 1.176 V and an overvoltage trip of 1.258 V (release 1.254 V), each with an offset of 4.5 to 4.9 mV sigma at VREG (bandgap and pgcomp with VREG ramped at 0.4 mV/us, 10 seeds). The bench copy of the next entry, which scales each trip by the die's own VREF, gives 3.5 to 3.7 mV for the falling point and 5.3 to 5.6 mV for the overvoltage trip. The comparator's delay grows from about 0.7 to 3 us. Because the falling point follows VREF, its absolute spread is 9.5 mV sigma, so a die with a low VREF can fall as low as 1.1395 V.
 
 **Window still too wide (third attempt).** On one slow die of en_pulse the LDO settles VREG at 1.194 V and PG never rises, because that die's rising point lies above 1.194 V. The 17 mV hysteresis leaves the nominal rising point only about 10 mV below the lowest nominal regulated VREG. The trip points were measured on a bench copy that holds only the bandgap and pgcomp, with VREG ramped at 0.4 mV/us and steps to 1.15 V and 1.185 V for the delay. Each trip is scaled by the die's own VREF, so its spread is pgcomp's offset at VREG. That copy gives the present pgcomp 3.52 to 3.69 mV sigma for the falling point and 5.27 to 5.59 mV for the overvoltage trip (10 seeds at tt, slow and fast), and 3.47 and 4.87 mV over 30 seeds at tt. The kit's Vt mismatch is 10.89 mV um for pfet_01v8_lvt against 3.36 mV um for nfet_01v8, so the 64 um2 pair holds most of the offset (about 3.0 to 3.7 mV at VREG), the 32 um2 mirror 0.7 to 1.3 mV and the divider about 0.5 mV. Over the same 30 seeds, a pair of 800 um2 brought the falling point to 1.78 mV, while a mirror of 400 um2 left it at 3.39 mV. Four cuts were tried, and none was taken, so pgcomp is unchanged.
 

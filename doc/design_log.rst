@@ -91,7 +91,7 @@ bgr_start  fast    0.039 to 0.184 %
 bgr_hold   slow    0.00002 to 0.0047 %
 =========  ======  ===========================================================
 
-**Start-up detector that did not flip at 1.95 V.** With EN stepped at VRECT 1.95 V and 70 C, one fast die of 10 (the sleep bench with mismatch, `signoff sim signoff/elltag_supply.toml sleep --corner fast --samples 10`) never started the bandgap, and a bench copy with the bandgap alone lost 5 of 30 seeds. Cause: while the core is dead, DN can rise only to the detector pair's tail, about one VSG of the pair (0.55 V at ff, 70 C), and at VRECT 1.95 V the hvt pull-up of the DN inverter (W/L 0.42/4) has 1.4 V of overdrive, so on some dies DNB stayed at 1.5 V and the kick never started. No CI bench stepped EN at 1.95 V with mismatch, because wakeup runs from 1.7 V and bgr_start ramps VRECT. Fix: the pull-up is 0.42/16. All 30 seeds of the bench copy and all 10 sleep samples then start (55 to 73 nA of sleep current), bgr_start at slow gives 0.0037 to 0.895 % and at fast 0.038 to 0.184 %, bgr_hold at slow at most 0.0047 %, and wakeup at fast meets its rows on all 10 samples. The project row sleep_current_mismatch now runs the sleep bench with 10 samples at fast, and it gives no figure on the die that failed.
+**Start-up detector that did not flip at 1.95 V.** With EN stepped at VRECT 1.95 V and 70 C, one fast die of 10 (the sleep bench with mismatch, `signoff sim signoff/elltag_supply.toml sleep --corner fast --samples 10`) never started the bandgap, and a bench copy with only the bandgap and pgcomp, EN at 1.95 V, lost 5 of 30 seeds. Cause: while the core is dead, DN can rise only to the detector pair's tail, about one VSG of the pair (0.55 V at ff, 70 C), and at VRECT 1.95 V the hvt pull-up of the DN inverter (W/L 0.42/4) has 1.4 V of overdrive, so on some dies DNB stayed at 1.5 V and the kick never started. No CI bench stepped EN at 1.95 V with mismatch, because wakeup runs from 1.7 V and bgr_start ramps VRECT. Fix: the pull-up is 0.42/16. All 30 seeds of the bench copy and all 10 sleep samples then start (55 to 73 nA of sleep current), bgr_start at slow gives 0.0037 to 0.895 % and at fast 0.038 to 0.184 %, bgr_hold at slow at most 0.0047 %, and wakeup at fast meets its rows on all 10 samples. The project row sleep_current_mismatch now runs the sleep bench with 10 samples at fast, and it gives no figure on the die that failed.
 
 LDO
 ---

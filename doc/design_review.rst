@@ -91,7 +91,7 @@ The plan was reviewed twice by reading and hand calculation, with no simulation.
      - The bandgap's start-up holds a mismatched core at VREF 0.32 V: the detector watched VREF, which the kick itself forces, so on some fast samples the kick never ended.
      - blocker
      - The detector watches the headroom canary, a copy of the core current, and trips at 25 to 40 % of it, while a full kick gives at least 65 % from VRECT 1.3 V, so the kick cannot hold itself on. A stretch and a Schmitt trigger make the kick all or nothing. Benches that judged a forced-on or EN-high operating point (coldstart, en_pulse, sleep, quiescent, bgr_start) now start from EN low or hold the forced state in a transient, and give no figure unless the regulator runs.
-     - bandgap_startup (10 samples at every corner); bandgap_release (bgr_hold: released from the kick state at VRECT 1.45 V and 1.95 V, 10 samples at every corner); harvest_m8 with a figure in all 30 runs, whose carrier start now follows a run woken from EN low; wakeup, coldstart and en_pulse rows with 10 samples at every corner. An operating point at slow found a second state at 37 % of the core current, which the old detector read as running; the detector now compares the canary with VE8 and the state is gone (design log, "A second state at slow"). `make bgr-skew` and harvest_m8 at slow were run on this detector.
+     - bandgap_startup (10 samples at every corner); bandgap_release (bgr_hold: released from the kick state at VRECT 1.45 V and 1.95 V, 10 samples at every corner); harvest_m8 with a figure in all 30 runs, whose carrier start now follows a run woken from EN low; wakeup, coldstart and en_pulse rows with 10 samples at every corner. An operating point at slow found a second state at 37 % of the core current, which the old detector read as running; the detector now compares the canary with VE8 and the state is gone (design log, "A second state at slow"). `make bgr-skew` and harvest_m8 at slow were run on this detector. With EN stepped at VRECT 1.95 V, 70 C, one fast die of 10 did not flip the detector's inverter and never started, so its pull-up was weakened (design log, "Start-up detector that did not flip at 1.95 V"), and sleep_current_mismatch (the sleep bench, 10 samples at fast) now covers that case.
    * - 17
      - VREG is off centre (1.227 V at typical, 10 uA) and its mismatch sigma is 11.6 mV, so a fast die at 3 sigma reaches about 1.27 V.
      - major
@@ -105,7 +105,7 @@ The plan was reviewed twice by reading and hand calculation, with no simulation.
    * - 19
      - PG's window has no budget, so PG can fall on the tag's own load step.
      - blocker
-     - pgcomp's pairs are 16 times larger, and it falls at 1.159 V, rises at 1.176 V and flags overvoltage at 1.258 V, each with 4.5 to 4.9 mV of offset sigma at VREG, against the 4 mV asked. With VREF's spread the falling point reaches 1.1395 V on a low die.
+     - pgcomp's pairs are 16 times larger, and it falls at 1.159 V, rises at 1.176 V and flags overvoltage at 1.258 V, with offset sigmas at VREG of 3.5 to 3.7 mV for the falling point and 5.3 to 5.6 mV for the overvoltage trip, against the 4 mV asked. With VREF's spread the falling point reaches 1.1395 V on a low die, and the 17 mV hysteresis keeps PG low on one slow en_pulse die. Four cuts with a larger pair and less hysteresis each lost another row (design log), so the window stays in signoff/pending.
      - brownout_power_good and droop_power_good (PG high through the droop step), each with 10 samples at every corner
    * - 20
      - model_agreement at the limiter's knee cannot see the rectifier.
@@ -115,7 +115,7 @@ The plan was reviewed twice by reading and hand calculation, with no simulation.
    * - 21
      - Ten fixed samples cannot show a start-up failure of a few per cent of dies.
      - major
-     - The start-up is made to have no second state by construction (row 16). `make bgr-skew` runs bgr_start with the core's mirror and amplifier pair skewed by 3 sigma in all four sign combinations at slow and fast, and with 100 samples at fast. On the final bandgap every run met bandgap_startup (at most 0.259 %). These runs ramp VRECT from zero, so they do not reach a state that only an operating point finds, as the one of row 16 did.
+     - The start-up is made to have no second state by construction (row 16). `make bgr-skew` runs bgr_start with the core's mirror and amplifier pair skewed by 3 sigma in all four sign combinations at slow and fast, and with 100 samples at fast. On the bandgap with the detector against VE8 every run met bandgap_startup (at most 0.259 %). These runs were not repeated after the headroom comparator was referred partly to VBE and the detector's pull-up was weakened. These runs ramp VRECT from zero, so they do not reach a state that only an operating point finds, as the one of row 16 did.
      - make bgr-skew, recorded in the design log (Bandgap)
    * - 22
      - Wake-up at fast leaves VRECT near the 1.30 V floor.

@@ -91,6 +91,8 @@ bgr_start  fast    0.039 to 0.184 %
 bgr_hold   slow    0.00002 to 0.0047 %
 =========  ======  ===========================================================
 
+**Slower wake-up at slow with the VBE-referred comparator.** In the CI run after the change above, droop_power_good missed on one slow die of 30: PG rose only at 21.9 us, after the 21 us from which the row holds it high. The comparator now reports good later after the kick, so REF_OK and PG come later, and wakeup at slow gives PG at 14.5 to 17.6 us against 14.2 to 16.3 us with the former comparator (10 samples each, the same DN pull-up and pgcomp). With the former comparator droop at slow meets its row, but 4 of 30 wakeup runs at fast lose REF_OK. The VBE-referred comparator is kept, because a late PG on one slow die costs about 1 us, while a lost REF_OK holds PG low for the whole wake-up, and droop_power_good is listed in ``signoff/pending``.
+
 **Start-up detector that did not flip at 1.95 V.** With EN stepped at VRECT 1.95 V and 70 C, one fast die of 10 (the sleep bench with mismatch, `signoff sim signoff/elltag_supply.toml sleep --corner fast --samples 10`) never started the bandgap, and a bench copy with only the bandgap and pgcomp, EN at 1.95 V, lost 5 of 30 seeds. Cause: while the core is dead, DN can rise only to the detector pair's tail, about one VSG of the pair (0.55 V at ff, 70 C), and at VRECT 1.95 V the hvt pull-up of the DN inverter (W/L 0.42/4) has 1.4 V of overdrive, so on some dies DNB stayed at 1.5 V and the kick never started. No CI bench stepped EN at 1.95 V with mismatch, because wakeup runs from 1.7 V and bgr_start ramps VRECT. Fix: the pull-up is 0.42/16. All 30 seeds of the bench copy and all 10 sleep samples then start (55 to 73 nA of sleep current), bgr_start at slow gives 0.0037 to 0.895 % and at fast 0.038 to 0.184 %, bgr_hold at slow at most 0.0047 %, and wakeup at fast meets its rows on all 10 samples. The project row sleep_current_mismatch now runs the sleep bench with 10 samples at fast, and it gives no figure on the die that failed.
 
 LDO
@@ -138,6 +140,8 @@ Power-good comparator
 4. The MIM at 20 x 20 um: the falling point's offset was 2.64 to 2.89 mV and the overvoltage trip's 3.66 to 3.83 mV (10 seeds), with trips of 1.1593, 1.1646 and 1.2572 V (release 1.2542 V) at tt, 1.1602, 1.1656 and 1.2582 V at slow, and 1.1577, 1.1630 and 1.2557 V at fast. `signoff sim signoff/elltag_supply.toml en_pulse --corner slow --samples 10` met on all 10 runs (15.21 to 17.04 us), but `signoff sim signoff/elltag_supply.toml droop --corner slow --samples 10` lost droop_power_good on sample 1. That die holds VREG at 1.172 V through the 30 uA step, and PG fell from 27.06 to 27.44 us, because with DIV no longer filtered the comparator answers within about 1 us. A 16 x 16 um MIM lost the same droop sample (PG low from 26.58 to 27.75 us) and 1 of 10 en_pulse runs at slow.
 
 The offset and the rising point are within reach, but a DIV-side pair large enough for the offset needs DIV sped up for the wake-up, and VREG under a 30 uA step at slow sits only about 13 mV above the nominal falling point, so the droop row rests on the comparator's delay. Only the runs named above were made. Brownout, wakeup, coldstart, quiescent, droop at tt and en_pulse at tt and fast were not run on any cut, and bgr_start was not run on cuts 3 and 4.
+
+**Narrower hysteresis.** The hysteresis resistor XRB2 went from 70.7 to 35 um, with XRB1B lengthened by the same amount, so PG_RAW still falls at 1.160 V and flags overvoltage at 1.255 V, and rises at 1.168 V instead of 1.175 V (nominal, VREF 0.598 V). `signoff sim signoff/elltag_supply.toml en_pulse --corner slow --samples 10` then lost 1 of 10 runs (sample 10) instead of 3 (samples 4, 9 and 10 in the CI run before the change), and droop at slow gave the same figures. This is kept, and the window stays in ``signoff/pending``.
 
 Sequencer
 ---------

@@ -2,12 +2,14 @@
 .subckt pgcomp VREG VRECT VSS VREF IBIAS EN PG_RAW
 
 * VREG divider with hysteresis
-* PG_RAW rises at VREG = 1.175 V and falls at 1.160 V with VREF = 0.598 V,
+* PG_RAW rises at VREG = 1.168 V and falls at 1.160 V with VREF = 0.598 V,
 * and falls above 1.255 V. 4.8 Mohm in all takes 0.25 uA from VREG.
+* The hysteresis is kept to about 8 mV, so a die whose LDO regulates low still
+* sees PG rise, while VREG's ripple stays below 1 mV.
 XRT VREG DIV VSS sky130_fd_pr__res_high_po w=0.35 l=2569.6
 XRB1A DIV OVDIV VSS sky130_fd_pr__res_high_po w=0.35 l=206.5
-XRB1B OVDIV HYS VSS sky130_fd_pr__res_high_po w=0.35 l=2453.6
-XRB2 HYS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=70.7
+XRB1B OVDIV HYS VSS sky130_fd_pr__res_high_po w=0.35 l=2489.3
+XRB2 HYS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=35.0
 XMHYS HYS OUT2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Bias mirror, 50 nA from the bandgap

@@ -35,7 +35,7 @@ The corners of the sign-off run are tt (1.7 V, 27 C), slow (ss, 1.45 V, 0 C) and
 Rectifier and limiter
 ---------------------
 
-Command: ``make crossings``, which runs ``signoff sim bench/crossings.toml`` on the benches below, one crossing a call, with no mismatch samples, into build/crossings. The rect_core figures are from the run on the final bandgap, LDO and pgcomp. The limiter figures are from ``signoff sim bench/crossings.toml limiter_step limiter_leak limiter_loop --corner C --samples 0 -j 2`` at ss_cold, ff_hot_low, ss_passives_low_145 and ff_passives_high_145 on the limiter with the wide gate driver.
+Command: ``make crossings``, which runs ``signoff sim bench/crossings.toml`` on the benches below, one crossing a call, with no mismatch samples, into build/crossings. The rect_core figures are from the same run as the bandgap figures below, and rect_core has not changed since. The limiter figures are from ``signoff sim bench/crossings.toml limiter_step limiter_leak limiter_loop --corner C --samples 0 -j 2`` at ss_cold, ff_hot_low, ss_passives_low_145 and ff_passives_high_145 on the limiter with the wide gate driver.
 
 The rect bench presets VRECT to 1.40 V and 1.50 V and the limiter benches set VRECT themselves, so the two VRECT ends of each passives crossing give the same figures.
 
@@ -73,7 +73,7 @@ One figure misses the limits of the project's own rows there, and one was mended
 Bandgap, LDO, comparator and sequencer
 --------------------------------------
 
-Command: the same ``make crossings`` run. bgr_start ramps VRECT to 1.6 V, line sets 1.45 V and 1.95 V, brownout falls from 1.45 V, quiescent holds 1.6 V and wakeup uses its 1.7 V source, so only loop and sleep differ between the two VRECT ends of a passives crossing.
+Command: the same ``make crossings`` run, made before the headroom comparator was referred partly to VBE, the start-up detector's pull-up was weakened and pgcomp's hysteresis was narrowed. These figures were not run again after those changes, whose own runs are in the design log. bgr_start ramps VRECT to 1.6 V, line sets 1.45 V and 1.95 V, brownout falls from 1.45 V, quiescent holds 1.6 V and wakeup uses its 1.7 V source, so only loop and sleep differ between the two VRECT ends of a passives crossing.
 
 .. list-table::
    :header-rows: 1

@@ -105,7 +105,7 @@ The plan was reviewed twice by reading and hand calculation, with no simulation.
    * - 19
      - PG's window has no budget, so PG can fall on the tag's own load step.
      - blocker
-     - pgcomp's pairs are 16 times larger, and it falls at 1.159 V, rises at 1.176 V and flags overvoltage at 1.258 V, with offset sigmas at VREG of 3.5 to 3.7 mV for the falling point and 5.3 to 5.6 mV for the overvoltage trip, against the 4 mV asked. With VREF's spread the falling point reaches 1.1395 V on a low die, and the 17 mV hysteresis keeps PG low on one slow en_pulse die. Four cuts with a larger pair and less hysteresis each lost another row (design log), so the window stays in signoff/pending.
+     - pgcomp's pairs are 16 times larger, and it falls at 1.159 V and flags overvoltage at 1.258 V, and with about 8 mV of hysteresis it rises near 1.168 V, with offset sigmas at VREG of 3.5 to 3.7 mV for the falling point and 5.3 to 5.6 mV for the overvoltage trip, against the 4 mV asked. With VREF's spread the falling point reaches 1.1395 V on a low die, and the 17 mV hysteresis keeps PG low on one slow en_pulse die. Four cuts with a larger pair and less hysteresis each lost another row (design log), so the window stays in signoff/pending.
      - brownout_power_good and droop_power_good (PG high through the droop step), each with 10 samples at every corner
    * - 20
      - model_agreement at the limiter's knee cannot see the rectifier.
@@ -120,7 +120,7 @@ The plan was reviewed twice by reading and hand calculation, with no simulation.
    * - 22
      - Wake-up at fast leaves VRECT near the 1.30 V floor.
      - major
-     - The wakeup bench starts from the EN-low state, with VRECT the sleep current's drop below 1.7 V, and prints VRECT 25 us after EN. The sleep current at fast stays near 60 nA. The headroom canary trips at 1.285 to 1.395 V over 12 fast dies, so some fast dies drop REF_OK as VRECT sags to about 1.34 V; two attempts at the canary failed at slow (design log, Bandgap), and the wakeup rows stay in signoff/pending.
+     - The wakeup bench starts from the EN-low state, with VRECT the sleep current's drop below 1.7 V, and prints VRECT 25 us after EN. The sleep current at fast stays near 60 nA. The headroom canary tripped at 1.285 to 1.395 V over 12 fast dies, so some fast dies dropped REF_OK as VRECT sagged to about 1.34 V. Its comparator is now referred partly to VBE, and its trips lie at 1.20 to 1.24 V at ff and 1.27 to 1.31 V at ss (design log, Bandgap), so the wakeup rows hold on every sample, at the cost of up to 1.3 us of wake-up at slow.
      - wakeup rows with 10 samples at every corner, including wakeup_vrect_floor (at least 1.30 V); sleep at fast
    * - 23
      - REF_OK's threshold inside the resistor corner spread.

@@ -105,7 +105,7 @@ The plan was reviewed twice by reading and hand calculation, with no simulation.
    * - 19
      - PG's window has no budget, so PG can fall on the tag's own load step.
      - blocker
-     - pgcomp's pairs are 16 times larger, and it falls at 1.159 V and flags overvoltage at 1.258 V, and with about 8 mV of hysteresis it rises near 1.168 V, with offset sigmas at VREG of 3.5 to 3.7 mV for the falling point and 5.3 to 5.6 mV for the overvoltage trip, against the 4 mV asked. With VREF's spread the falling point reaches 1.1395 V on a low die, and the 17 mV hysteresis keeps PG low on one slow en_pulse die. Four cuts with a larger pair and less hysteresis each lost another row (design log), so the window stays in signoff/pending.
+     - pgcomp's pairs are 16 times larger, and it falls at 1.159 V and flags overvoltage at 1.258 V, and with about 8 mV of hysteresis it rises near 1.168 V, with offset sigmas at VREG of 3.5 to 3.7 mV for the falling point and 5.3 to 5.6 mV for the overvoltage trip, against the 4 mV asked. With VREF's spread the falling point reaches 1.1395 V on a low die, and one slow en_pulse die of 30 still does not hold PG high before its pulse. Four cuts with a larger pair and less hysteresis each lost another row (design log), so the window stays in signoff/pending.
      - brownout_power_good and droop_power_good (PG high through the droop step), each with 10 samples at every corner
    * - 20
      - model_agreement at the limiter's knee cannot see the rectifier.

@@ -121,7 +121,7 @@ LDO
 
 A lower offset needs a soft start that does not move the tail under VREF's gate, and a bandgap pair whose gate capacitance does not load VB. Neither is built.
 
-**Cold-start overshoot on a high fast die.** One fast die of 30 (coldstart, 10 samples at every corner) peaks at 1.2773 V against 1.26 V, because its VREG settles high and the soft start's ramp still outruns CL. Earlier attempts were the soft start itself (1.368 V to 1.245 V nominal at ff, 70 C) and the LDO's mirrors kept at 8 um2 units (twice the area gave 1.299 V). A third attempt slowed the ramp with a larger XCRAMP. At 23 x 23 um the fast peak fell to 1.2419 V, but PG came up to 19.3 us after EN at slow (wakeup, 10 samples), against 20 us. At 21 x 21 um the peak was 1.2599 V, with no margin, PG came up by 17.8 us at slow, and en_pulse at slow lost 3 of 10 runs, whose PG was not high 21 us after EN. Neither was taken, and the row stays in ``signoff/pending``.
+**Cold-start overshoot on a high fast die.** One fast die of 30 (coldstart, 10 samples at every corner) peaks at 1.2773 V against 1.26 V, because its VREG settles high and the soft start's ramp still outruns CL. Earlier attempts were the soft start itself (1.368 V to 1.245 V nominal at ff, 70 C) and the LDO's mirrors kept at 8 um2 units (twice the area gave 1.299 V). A third attempt slowed the ramp with a larger XCRAMP. At 23 x 23 um the fast peak fell to 1.2419 V, but PG came up to 19.3 us after EN at slow (wakeup, 10 samples), against 20 us. At 21 x 21 um the peak was 1.2599 V, with no margin, PG came up by 17.8 us at slow, and en_pulse at slow lost 3 of 10 runs, whose PG was not high 21 us after EN. Neither was taken. After the bandgap and pgcomp changes below, which draw every die again, the CI run on commit 717223b gives a highest cold-start VREG of 1.2564 V (fast sample 2), so the row is met there, but a die 3 sigma high still lies above 1.26 V while VREG's sigma is 13 mV (vreg_sigma).
 
 **VREG spread over 100 samples.** `make vreg-spread` runs the line bench with 100 mismatch samples at typical and fast on the final blocks. VREG's highest value over the four windows (10 uA) has a mean of 1.2146 V and a sigma of 13.2 mV at typical (1.1780 to 1.2426 V) and 1.2152 V and 13.0 mV at fast (1.1789 to 1.2422 V). Its lowest value (30 uA, 1.45 V) has a mean of 1.1854 V and a sigma of 13.8 mV at typical (1.1459 to 1.2151 V) and 1.1857 V and 13.5 mV at fast (1.1470 to 1.2146 V). Every sample stays inside 1.14 to 1.26 V, but 3 sigma below the 30 uA mean is 1.144 V, so the 8 mV target is not met.
 

@@ -150,7 +150,7 @@ Two commands do all the set-up on a fresh machine:
 | `make harvest` | The main job: synthesises the sequencer, draws rect_core and runs the whole circuit with the extracted core at -10 dBm, typical (bench harvest_m10) |
 | `make test` | The tests: pytest on the measurements, then `signoff run signoff/elltag_supply.toml` over every transistor bench, the envelope model, the sequencer's bench and flow, every corner and every planted fault, then `signoff run signoff/rect_core.toml` on the drawn rectifier core (DRC, LVS, extraction, its row and its layout fault) |
 
-`.ci/run` prints `signoff/pending` and calls `make test`. The whole `.ci/run` on a clean clone of commit 717223b, with an empty HOME and nothing else running, exited 0 in 1208 s of wall time on 8 cores (pytest 128 passed, SIGNOFF OPEN for elltag_supply with every failing row on the pending list and every fault caught, SIGNOFF PASS for rect_core). The commits after it change documents, plots and `signoff/pending` only, and the final commit's own clean-clone run is stated below.
+`.ci/run` prints `signoff/pending` and calls `make test`. The whole `.ci/run` on a clean clone of commit 717223b, with an empty HOME and nothing else running, exited 0 in 1208 s of wall time on 8 cores (pytest 128 passed, SIGNOFF OPEN for elltag_supply with every failing row on the pending list and every fault caught, SIGNOFF PASS for rect_core). The commits after it change documents, plots and `signoff/pending` only. A clean-clone `.ci/run` on commit 0cabcab, which follows them, exited 0 in 1301 s with the same verdicts and the same results table.
 
 ## Records outside CI
 

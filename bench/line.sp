@@ -21,10 +21,10 @@ CPG PG 0 20f
 
 .control
 set num_threads=1
-save v(vrect) v(vreg)
+save v(vrect) v(vreg) v(pg)
 tran 20n 56u 0 20n
 set wr_singlescale
 set wr_vecnames
-wrdata line.txt vrect vreg
+wrdata line.txt vrect vreg pg
 .endc
 .end

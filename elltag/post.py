@@ -210,10 +210,15 @@ def bgr_hold(folder, at):
 
 
 LINE_WINDOWS = ((6e-6, 1.45), (14e-6, 1.45), (26e-6, 1.95), (34e-6, 1.95))
+# The window at 30 uA and VRECT 1.45 V, which holds the lowest regulated VREG
+LINE_LOW_WINDOW = 1
 
 
 def line(folder, offset):
-    """VREG over the four load and VRECT windows of the line deck, which start at offset."""
+    """VREG over the four load and VRECT windows of the line deck, which start at offset.
+
+    pg_high is 1 when PG stays high over the window at 30 uA and 1.45 V.
+    """
     table = _table(folder, "line.txt")
     time, vreg, vrect = column(table, "time"), column(table, "vreg"), column(table, "vrect")
     lows, highs = [], []
@@ -222,7 +227,19 @@ def line(folder, offset):
         low, high = measure.extremes(time, vreg, start, start + 2e-6)
         lows.append(low)
         highs.append(high)
-    return {"vreg_min_v": min(lows), "vreg_max_v": max(highs)}
+    start = offset + LINE_WINDOWS[LINE_LOW_WINDOW][0]
+    pg = column(table, "pg")
+    margin = min(p - 0.5 * v for t, p, v in zip(time, pg, vreg) if start <= t <= start + 2e-6)
+    return {"vreg_min_v": min(lows), "vreg_max_v": max(highs), "pg_high": 1 if margin > 0 else 0}
+
+
+def vreg_level(folder, at, vrect_expected):
+    """VREG in mV, averaged over the microsecond before 'at', which must be regulating."""
+    table = _table(folder, "vreg_sigma.txt")
+    time = column(table, "time")
+    _check_vrect(measure.average(time, column(table, "vrect"), at - 1e-6, at), vrect_expected,
+                 f"at {at * 1e6:.1f} us")
+    return {"vreg_mv": _regulated_vreg(time, column(table, "vreg"), at, f"at {at * 1e6:.1f} us") * 1e3}
 
 
 def brownout(folder, vrect_expected, fall_at):
@@ -347,7 +364,7 @@ def main(argv=None):
         elif args.bench == "loop":
             figures = loop(args.dir, args.woken)
         elif args.bench == "wakeup":
-            figures = wakeup(args.dir, args.at, args.preset)
+            figures = wakeup(args.dir, args.at, args.vdd if args.preset is None else args.preset)
         elif args.bench == "sleep":
             figures = {"isleep_na": supply_current(args.dir, "sleep", args.at, 1e-6, args.vdd,
                                                    regulated_at=args.regulated_at) * 1e9}
@@ -358,6 +375,8 @@ def main(argv=None):
             figures = {"ilim_ua": supply_current(args.dir, "limiter_leak", args.at, 1e-6, args.preset) * 1e6}
         elif args.bench == "line":
             figures = line(args.dir, args.at)
+        elif args.bench == "vreg_sigma":
+            figures = vreg_level(args.dir, args.at, args.preset)
         elif args.bench == "brownout":
             figures = brownout(args.dir, args.preset, args.at)
         elif args.bench == "rect":

@@ -194,14 +194,16 @@ def test_bgr_start_rejects_forced_point_that_is_off(tmp_path, capsys):
     assert code == 1 and figures == {}
 
 
-def line_columns(levels, offset=0.0):
+def line_columns(levels, offset=0.0, pg_low=None):
     time = [index * 20e-9 for index in range(1801 + int(round(offset / 20e-9)))]
     vrect = [1.45 if t < offset + 16e-6 else min(1.95, 1.45 + (t - offset - 16e-6) / 4e-6 * 0.5) for t in time]
     vreg = []
     for t in time:
         window = min(3, max(0, int((t - offset) // 8e-6))) if t < offset + 32e-6 else 3
         vreg.append(levels[window] if t >= offset else 0.3)
-    return {"time": time, "vrect": vrect, "vreg": vreg}
+    pg = [v if t >= offset and not (pg_low and pg_low[0] <= t - offset <= pg_low[1]) else 0.0
+          for t, v in zip(time, vreg)]
+    return {"time": time, "vrect": vrect, "vreg": vreg, "pg": pg}
 
 
 @pytest.mark.parametrize("levels", [(1.20, 1.19, 1.23, 1.21), (1.23, 1.21, 1.20, 1.19)])
@@ -219,6 +221,44 @@ def test_line_windows_follow_the_wake_up_offset(tmp_path, capsys):
     assert code == 0
     assert figures["vreg_min_v"] == pytest.approx(1.19)
     assert figures["vreg_max_v"] == pytest.approx(1.23)
+
+
+@pytest.mark.parametrize("pg_low, expected", [(None, 1), ((15.5e-6, 15.7e-6), 0), ((6e-6, 8e-6), 1),
+                                                ((26e-6, 28e-6), 1)])
+def test_line_pg_high_only_judges_the_30ua_low_vrect_window(tmp_path, capsys, pg_low, expected):
+    write(tmp_path, "line.txt", line_columns((1.20, 1.19, 1.23, 1.21), offset=20e-6, pg_low=pg_low))
+    code, figures = run(tmp_path, capsys, ["line", "--at", "20e-6"])
+    assert code == 0
+    assert figures["pg_high"] == expected
+
+
+def test_line_without_pg_fails(tmp_path, capsys):
+    columns = line_columns((1.20, 1.19, 1.23, 1.21))
+    del columns["pg"]
+    write(tmp_path, "line.txt", columns)
+    code, figures = run(tmp_path, capsys, ["line", "--at", "0"])
+    assert code == 1 and figures == {}
+
+
+def vreg_sigma_columns(vreg=1.2034, vrect=1.7):
+    time = [index * 20e-9 for index in range(1201)]
+    return {"time": time, "vrect": [vrect] * len(time),
+            "vreg": [0.2 + (vreg - 0.2) * min(1.0, t / 10e-6) for t in time]}
+
+
+@pytest.mark.parametrize("level", [1.1937, 1.2081])
+def test_vreg_sigma_gives_the_level_in_mv(tmp_path, capsys, level):
+    write(tmp_path, "vreg_sigma.txt", vreg_sigma_columns(vreg=level))
+    code, figures = run(tmp_path, capsys, ["vreg_sigma", "--at", "24e-6", "--preset", "1.7"])
+    assert code == 0
+    assert figures["vreg_mv"] == pytest.approx(level * 1e3, abs=1e-3)
+
+
+@pytest.mark.parametrize("change", [{"vreg": 0.31}, {"vrect": 1.45}])
+def test_vreg_sigma_off_its_state_gives_no_figure(tmp_path, capsys, change):
+    write(tmp_path, "vreg_sigma.txt", vreg_sigma_columns(**change))
+    code, figures = run(tmp_path, capsys, ["vreg_sigma", "--at", "24e-6", "--preset", "1.7"])
+    assert code == 1 and figures == {}
 
 
 def test_line_windows_off_the_supply_steps_fail(tmp_path, capsys):

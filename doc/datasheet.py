@@ -8,28 +8,10 @@ import sys
 import tomllib
 
 from markers import read_marked, write_marked
+from netlists import source
 
 BEGIN = ".. characteristics"
 END = ".. end of characteristics"
-
-# Netlist behind each bench's figures
-CARRIER_BENCHES = {"harvest_m10", "harvest_m8", "clamp_0dbm", "rect"}
-SOURCES = {
-    "model": "model, fitted from extracted rect_core and schematic blocks; VRECT agreement against extracted rect_core",
-    "seq_tb": "RTL in Icarus, with the kit's latch model",
-    "seq_flow": "routed sequencer (OpenROAD), slow and fast Liberty",
-}
-
-
-def source(bench):
-    if bench in SOURCES:
-        return SOURCES[bench]
-    if bench == "rect":
-        return "extracted rect_core"
-    if bench in CARRIER_BENCHES:
-        return "extracted rect_core, other blocks schematic"
-    return "schematic"
-
 
 def rows_of(paths):
     rows = []

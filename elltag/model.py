@@ -32,6 +32,7 @@ PIE_LOW_S = 3.3e-6
 PIE_EDGE_S = 100e-9
 PIE_START_S = 5e-6
 PCE_DBM = -10
+PCE_VRECT_V = 1.45
 REGULATION_DBM = -13
 VREG_TARGET_V = 1.2
 LOAD_A = 10e-6
@@ -530,6 +531,24 @@ wrdata agreement_model.txt v(vrect)
 SWEEP_STEPS = 400
 
 
+def pce_model_deck(model):
+    return model.header("elltag_supply model, rectifier into a fixed VRECT at -10 dBm") + f"""
+VENV ENVELOPE 0 {amplitude(PCE_DBM):.9g}
+NRECT ENVELOPE VRECT 0 rectifier
+VHOLD VRECT 0 {PCE_VRECT_V:g}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let irect = i(vhold)
+wrdata pce_model.txt irect
+.endc
+.end
+"""
+
+
 def sweep_deck(model):
     """DC sweep of the envelope amplitude from -16 to 0 dBm, EN driven high."""
     start, stop = amplitude(SWEEP_DBM[0]), amplitude(SWEEP_DBM[-1])
@@ -623,10 +642,12 @@ def secant(first, second):
 
 
 def pce(vrect, current, dbm):
-    """Power conversion efficiency in percent.
+    """DC power into VRECT over the antenna's available power, in percent.
 
-    It is the power that the regulator and its load take from VRECT over the
-    antenna's available power, so the limiter's share counts as lost.
+    With the rectifier's output current this is the rectifier's power
+    conversion efficiency; with the current that the regulator and its load
+    take, it is the end-to-end efficiency, in which the limiter's share counts
+    as lost.
     """
     return vrect * current / (1e-3 * 10 ** (dbm / 10)) * 100
 
@@ -671,6 +692,7 @@ def fit_blocks(runner):
     decks = {rect_name(dbm, preset): rect_deck(dbm, preset) for dbm in FIT_POWERS_DBM for preset in FIT_PRESETS_V}
     decks.update({rect_name(AGREEMENT_DBM, preset, True): rect_deck(AGREEMENT_DBM, preset, True)
                   for preset in AGREEMENT_PRESETS_V})
+    decks[rect_name(PCE_DBM, PCE_VRECT_V)] = rect_deck(PCE_DBM, PCE_VRECT_V)
     decks.update({"limiter": limiter_deck(), "regulator": regulator_deck(), "capacitance": capacitance_deck()})
     progress(f"running {len(decks)} block decks, {PARALLEL_RUNS} at a time")
     runner.run(decks)
@@ -697,7 +719,10 @@ def fit_blocks(runner):
     rectifier = dict(RECTIFIER_FIXED, **rectifier, storage_capacitance=capacitance["storage_capacitance"])
     ldo = dict(ldo, load_capacitance=capacitance["load_capacitance"], load_current=LOAD_A)
     agreement = [(preset, rect_current(runner, AGREEMENT_DBM, preset, True)) for preset in AGREEMENT_PRESETS_V]
-    return rectifier, limiter, ldo, agreement
+    pce_current = rect_current(runner, PCE_DBM, PCE_VRECT_V)
+    progress(f"rect_core {PCE_DBM:+d} dBm at {PCE_VRECT_V:.2f} V: {pce_current * 1e6:.3f} uA, "
+             f"PCE {pce(PCE_VRECT_V, pce_current, PCE_DBM):.2f} %")
+    return rectifier, limiter, ldo, agreement, pce_current
 
 
 def transistor_vrect(runner, agreement):
@@ -720,13 +745,21 @@ def transistor_vrect(runner, agreement):
 
 
 def model_figures(runner, model):
-    runner.run({"agreement_model": agreement_model_deck(model), "pie": pie_deck(model),
-                "sweep": sweep_deck(model), "charge": charge_deck(model)})
+    runner.run({"agreement_model": agreement_model_deck(model), "pce_model": pce_model_deck(model),
+                "pie": pie_deck(model), "sweep": sweep_deck(model), "charge": charge_deck(model)})
     vrect_model = column(_table(runner, "agreement_model.txt"), "v(vrect)")[0]
     source = float(rectifier_current(_dbm_power(AGREEMENT_DBM), vrect_model, model.rectifier))
     if abs(source - vrect_model / AGREEMENT_LOAD_OHM) > 0.01 * abs(source) + 20e-9:
         raise ModelError(f"the model's loaded rectifier at {vrect_model:.4f} V gives {source * 1e6:.3f} uA, "
                          f"not the {vrect_model / AGREEMENT_LOAD_OHM * 1e6:.3f} uA that 65 kohm takes")
+
+    rectifier_out = column(_table(runner, "pce_model.txt"), "irect")[0]
+    expected = float(rectifier_current(_dbm_power(PCE_DBM), PCE_VRECT_V, model.rectifier))
+    if not abs(rectifier_out - expected) <= 0.01 * abs(expected) + 20e-9:
+        raise ModelError(f"the model rectifier gives {rectifier_out * 1e6:.3f} uA into {PCE_VRECT_V} V, "
+                         f"not the {expected * 1e6:.3f} uA of its equations")
+    progress(f"model rectifier at {PCE_DBM:+d} dBm into {PCE_VRECT_V:.2f} V: {rectifier_out * 1e6:.3f} uA, "
+             f"PCE {pce(PCE_VRECT_V, rectifier_out, PCE_DBM):.2f} %")
 
     pie = _table(runner, "pie.txt")
     before = measure.value_at(column(pie, "time"), column(pie, "v(vreg)"), PIE_START_S)
@@ -745,16 +778,17 @@ def model_figures(runner, model):
         at = amplitude(dbm)
         point = [float(numpy.interp(at, envelope, values)) for values in (vrect, vreg, supply)]
         rows.append({"dbm": dbm, "vrect_v": point[0], "vreg_v": point[1], "iregulator_ua": point[2] * 1e6,
-                     "pce_pct": pce(point[0], point[2], dbm)})
+                     "end_to_end_pct": pce(point[0], point[2], dbm)})
         progress(f"sweep {dbm:+d} dBm: VRECT {point[0]:.4f} V, VREG {point[1]:.4f} V, "
-                 f"regulator {point[2] * 1e6:.3f} uA, PCE {rows[-1]['pce_pct']:.2f} %")
+                 f"regulator {point[2] * 1e6:.3f} uA, end to end {rows[-1]['end_to_end_pct']:.2f} %")
     by_power = {row["dbm"]: row for row in rows}
 
     charge = _table(runner, "charge.txt")
     charge_time = settle_time(charge)
     progress(f"charge-up: VREG within 2 % of {column(charge, 'v(vreg)')[-1]:.4f} V after {charge_time * 1e6:.1f} us")
     return {"vrect_model": vrect_model, "vreg_pie_mv": pie_mv, "pie_vrect_low": pie_low,
-            "pce_pct": by_power[PCE_DBM]["pce_pct"],
+            "pce_pct": pce(PCE_VRECT_V, rectifier_out, PCE_DBM),
+            "pce_end_to_end_pct": by_power[PCE_DBM]["end_to_end_pct"],
             "vreg_m13_err_pct": abs(by_power[REGULATION_DBM]["vreg_v"] - VREG_TARGET_V) / VREG_TARGET_V * 100,
             "chargeup_us": charge_time * 1e6, "sweep": rows, "charge": charge}
 
@@ -770,7 +804,7 @@ def bench(folder, header, netlist, root, osdi):
     if not os.path.isfile(osdi):
         raise ModelError(f"{osdi} does not exist (make model)")
     runner = Runner(folder, header, netlist, root)
-    rectifier, limiter, ldo, agreement = fit_blocks(runner)
+    rectifier, limiter, ldo, agreement, pce_current = fit_blocks(runner)
     vrect_transistor = transistor_vrect(runner, agreement)
     model = Model(rectifier, limiter, ldo, osdi)
     figures = model_figures(runner, model)
@@ -781,13 +815,15 @@ def bench(folder, header, netlist, root, osdi):
     # Keep the fitted parameters and the model's records beside the runs
     with open(os.path.join(folder, "parameters.json"), "w") as handle:
         json.dump(model.parameters(), handle, indent=2)
-    names = ["dbm", "vrect_v", "vreg_v", "iregulator_ua", "pce_pct"]
+    names = ["dbm", "vrect_v", "vreg_v", "iregulator_ua", "end_to_end_pct"]
     _write_csv(os.path.join(folder, "sweep.csv"), names, [[row[name] for name in names] for row in figures["sweep"]])
     charge = figures["charge"]
     _write_csv(os.path.join(folder, "charge.csv"), ["time_us", "vrect_v", "vreg_v"],
                zip([t * 1e6 for t in column(charge, "time")], column(charge, "v(vrect)"), column(charge, "v(vreg)")))
 
     return {"vrect_err_pct": error, "vreg_pie_mv": figures["vreg_pie_mv"], "pce_pct": figures["pce_pct"],
+            "pce_transistor_pct": pce(PCE_VRECT_V, pce_current, PCE_DBM),
+            "pce_end_to_end_pct": figures["pce_end_to_end_pct"],
             "vreg_m13_err_pct": figures["vreg_m13_err_pct"], "vrect_transistor_v": vrect_transistor,
             "vrect_model_v": figures["vrect_model"], "pie_vrect_min_v": figures["pie_vrect_low"],
             "chargeup_us": figures["chargeup_us"]}

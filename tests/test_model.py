@@ -142,6 +142,19 @@ def test_pce_of_a_known_point():
     assert model.pce(1.5, 20e-6, -7) == pytest.approx(15.04, rel=1e-3)
 
 
+def test_rectifier_pce_and_end_to_end_efficiency_of_known_points():
+    # 22.8 uA into 1.45 V from 100 uW; 13.6 uA drawn at 1.69 V
+    assert model.pce(model.PCE_VRECT_V, 22.8e-6, model.PCE_DBM) == pytest.approx(33.06, rel=1e-4)
+    assert model.pce(1.69, 13.6e-6, model.PCE_DBM) == pytest.approx(22.984, rel=1e-4)
+
+
+def test_rectifier_pce_of_known_model_parameters():
+    # Vth = 30 x 0.55567 V = 16.670 V behind 600 kohm gives 25.367 uA into 1.45 V
+    current = float(model.rectifier_current(1e-4, model.PCE_VRECT_V, KNOWN_RECTIFIER))
+    assert current == pytest.approx(25.367e-6, rel=1e-3)
+    assert model.pce(model.PCE_VRECT_V, current, model.PCE_DBM) == pytest.approx(36.78, rel=1e-3)
+
+
 def test_rect_current_is_the_average_of_the_last_100_cycles(tmp_path):
     count = 300 * 20 + 1
     time = [300 * PERIOD * index / (count - 1) for index in range(count)]

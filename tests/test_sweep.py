@@ -10,7 +10,7 @@ def write_corner(root, corner, charge_vreg=1.23):
     folder = os.path.join(root, corner, "spec", "model", corner)
     os.makedirs(folder)
     with open(os.path.join(folder, "sweep.csv"), "w") as handle:
-        handle.write("dbm,vrect_v,vreg_v,iregulator_ua,pce_pct\n")
+        handle.write("dbm,vrect_v,vreg_v,iregulator_ua,end_to_end_pct\n")
         for dbm in range(-16, 1):
             handle.write(f"{dbm},1.69,1.23,13.6,{1.69 * 13.6e-6 / (1e-3 * 10 ** (dbm / 10)) * 100}\n")
     with open(os.path.join(folder, "charge.csv"), "w") as handle:

@@ -12,11 +12,26 @@ XMINREF left VREF tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64
 XMINFB right FBIN tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Soft start
-* A ramp gate beside XMINREF makes the OTA follow the lower of VREF and the ramp, so VREG rises with the ramp and does not overshoot.
-* The ramp runs on to VRECT and turns its device off, which leaves no offset, and the ramp needs no current from VREF.
-XMINRAMP left ramp tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRAMP ramp IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.1 uA into 0.72 pF, VREG at 0.28 V/us
-XCRAMP ramp VSS sky130_fd_pr__cap_mim_m3_2 w=19 l=19 $ ramp reaches VREF after the bandgap overshoot of a cold start at fast
+* A current into FB holds VREG at 2 (VREF - Iss Rth), with Rth the divider's 750 kohm, and Iss falls as the ramp rises.
+* The OTA stays near balance throughout, so its tail does not move under VREF's gate.
+* The source is degenerated, so Iss falls linearly with the ramp and ends in XMSS's subthreshold tail, with no offset left.
+XMRAMP ramp IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.1 uA into 0.29 pF, faster than the pass device can follow at ss
+XCRAMP ramp VSS sky130_fd_pr__cap_mim_m3_2 w=12 l=12
+XMSSON sstop enb VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cuts Iss while EN is low
+XRSS1 sstop ss1 VSS sky130_fd_pr__res_high_po w=0.35 l=270
+XRSS2 ss1 ss2 VSS sky130_fd_pr__res_high_po w=0.35 l=270
+XRSS3 ss2 ssdeg VSS sky130_fd_pr__res_high_po w=0.35 l=270
+XMSS FB ramp ssdeg ssdeg sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for headroom at 1.45 V, ss
+
+* Kick FB above VREF at enable.
+* XCSS dumps about 0.7 pC through XMSS into FB as sstop rises, before the OTA's tail is up, so the pass device stays off.
+XCSS sstop ssdeg sky130_fd_pr__cap_mim_m3_2 w=22 l=22
+
+* Skip the ramp's dead zone.
+* While the pass gate sits near VRECT the follower charges the ramp at 0.1 uA more, until Iss is low enough for VREG to rise.
+* The pass gate then falls one pass Vsg below VRECT and cuts the follower, whatever VRECT is.
+XMFASTSRC fast IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFAST fast gate ramp VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ramp reset while EN is low
 XMENP enb EN VRECT VRECT sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hvt, off with EN high at 1.2 V
@@ -67,6 +82,7 @@ XMPASS VREG gate VRECT VRECT sky130_fd_pr__pfet_01v8 w=45 l=0.35 nf=45 ad=6.67 a
 * disable switches
 XMGATEOFF gate EN VRECT VRECT sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hvt, few nA with EN high at 1.2 V
 XMBIASOFF IBIAS EN VRECT VRECT sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCBIASKICK IBIAS enb sky130_fd_pr__cap_mim_m3_2 w=7 l=7 $ pulls IBIAS near its level as EN rises, 0.7 us sooner than 0.1 uA alone
 XMDISCHARGE VREG DIS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 300 pF to 60 mV in about 2 us
 
 * feedback divider, 300 kohm segments

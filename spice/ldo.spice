@@ -2,21 +2,21 @@
 .subckt ldo VRECT VREG VSS VREF IBIAS EN DIS FB FBIN
 
 * bias mirror
-XMBIAS IBIAS IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 16, 100 nA
-XMTAIL1 tail IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 units, 0.3 uA tail
-XMTAIL2 tail IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTAIL3 tail IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBIAS IBIAS IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 nA, 8 um2 because the tail current sets the systematic offset
+XMTAIL1 tail IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 units, 0.3 uA tail
+XMTAIL2 tail IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTAIL3 tail IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
-XMINREF left VREF tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/ID 19, 0.15 uA, large for offset
-XMINFB right FBIN tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMINREF left VREF tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.15 uA, 32 um2, the largest that keeps the fast cold start below 1.26 V
+XMINFB right FBIN tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Soft start
 * A current into FB holds VREG at 2 (VREF - Iss Rth), with Rth the divider's 750 kohm, and Iss falls as the ramp rises.
 * The OTA stays near balance throughout, so its tail does not move under VREF's gate.
 * The source is degenerated, so Iss falls linearly with the ramp and ends in XMSS's subthreshold tail, with no offset left.
-XMRAMP ramp IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.1 uA into 0.29 pF, faster than the pass device can follow at ss
-XCRAMP ramp VSS sky130_fd_pr__cap_mim_m3_2 w=12 l=12
+XMRAMP ramp IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.1 uA into 0.39 pF
+XCRAMP ramp VSS sky130_fd_pr__cap_mim_m3_2 w=14 l=14
 XMSSON sstop enb VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cuts Iss while EN is low
 XRSS1 sstop ss1 VSS sky130_fd_pr__res_high_po w=0.35 l=270
 XRSS2 ss1 ss2 VSS sky130_fd_pr__res_high_po w=0.35 l=270
@@ -47,24 +47,24 @@ XMHOLDDOWN hold VREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=
 XMRAMPHOLD ramp hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * reference side, mirrored up to VRECT
-XMLEFT left left VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 21, 0.15 uA, 8 um2 for mirror offset
-XMLIFT1 mirror left VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 units, gain 2
-XMLIFT2 mirror left VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTOP1 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 15, 0.3 uA in 4 units
-XMTOP2 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTOP3 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTOP4 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLEFT left left VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ long and narrow, in strong inversion, so its offset counts less at the input
+XMLIFT1 mirror left VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 2 units, gain 2
+XMLIFT2 mirror left VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMTOP1 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.3 uA in 4 units, long for a low gm/ID
+XMTOP2 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTOP3 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTOP4 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Source only 3/4 of the reference-side current into the pass gate.
 * The missing quarter leaves 75 nA for the replica at zero input, which puts zero offset near a 22 uA load at tt.
-XMSOURCE1 gate mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSOURCE2 gate mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSOURCE3 gate mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSOURCE1 gate mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSOURCE2 gate mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSOURCE3 gate mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * feedback side
-XMRIGHT right right VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMLEFT
-XMSINK1 gate right VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 units, gain 2
-XMSINK2 gate right VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRIGHT right right VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches XMLEFT
+XMSINK1 gate right VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 2 units, gain 2
+XMSINK2 gate right VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * Load the pass gate with a diode-connected replica of the pass device.
 * The gate then follows VRECT at one pass-device Vsg, and the low gain keeps the gate pole above the loop bandwidth.
@@ -82,7 +82,7 @@ XMPASS VREG gate VRECT VRECT sky130_fd_pr__pfet_01v8 w=45 l=0.35 nf=45 ad=6.67 a
 * disable switches
 XMGATEOFF gate EN VRECT VRECT sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hvt, few nA with EN high at 1.2 V
 XMBIASOFF IBIAS EN VRECT VRECT sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCBIASKICK IBIAS enb sky130_fd_pr__cap_mim_m3_2 w=7 l=7 $ pulls IBIAS near its level as EN rises, 0.7 us sooner than 0.1 uA alone
+XCBIASKICK IBIAS enb sky130_fd_pr__cap_mim_m3_2 w=7 l=7 $ pulls IBIAS near its level as EN rises, so the OTA wakes before FB's kick decays
 XMDISCHARGE VREG DIS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 300 pF to 60 mV in about 2 us
 
 * feedback divider, 300 kohm segments
@@ -90,7 +90,7 @@ XRTOP1 VREG top1 VSS sky130_fd_pr__res_high_po w=0.35 l=300
 XRTOP2 top1 top2 VSS sky130_fd_pr__res_high_po w=0.35 l=300
 XRTOP3 top2 top3 VSS sky130_fd_pr__res_high_po w=0.35 l=300
 XRTOP4 top3 top4 VSS sky130_fd_pr__res_high_po w=0.35 l=300
-XRTOP5 top4 fb VSS sky130_fd_pr__res_high_po w=0.35 l=300
+XRTOP5 top4 fb VSS sky130_fd_pr__res_high_po w=0.35 l=310.8 $ centres VREG at 1.200 V, 20 uA, tt
 XRBOTTOM1 fb bottom1 VSS sky130_fd_pr__res_high_po w=0.35 l=300
 XRBOTTOM2 bottom1 bottom2 VSS sky130_fd_pr__res_high_po w=0.35 l=300
 XRBOTTOM3 bottom2 bottom3 VSS sky130_fd_pr__res_high_po w=0.35 l=300

@@ -182,6 +182,24 @@ Soft start                0.00
 
 A larger pair needs the tail held near its working voltage while ldo_en is low, or a VREF buffer, so that enabling the OTA does not move VREF.
 
+**Tail preset for a larger pair.** To hold the OTA's tail at its working voltage while ldo_en is low, the bias mirror was left running (XMBIASOFF and XCBIASKICK removed), XMINFB's gate was tied to VREF through an NMOS switch on enb and reached FB through a second NMOS switch on an inverted enb, and the pair went to W/L 48/3 (144 um2). The tail then sits one VSG above VREF before enable, and the soft start no longer lifts VREF. The change was not kept, because the cold start at fast overshoots and the LDO's error stays above 5 mV. All figures are schematic.
+
+=================================================  ======  =======  ==================================================
+Bench                                              Corner  Samples  Figures
+=================================================  ======  =======  ==================================================
+ss_time at 1.45 V                                  slow    10       4.11 to 4.62 us, peak 1.2071 to 1.2238 V
+ldo_err                                            tt      30       error sigma 5.65 mV, VREG sigma 9.03 mV
+ldo_err                                            fast    30       error sigma 6.24 mV, VREG sigma 9.34 mV
+coldstart                                          tt      10       peak 1.2191 to 1.2346 V
+coldstart                                          slow    10       peak 1.2199 to 1.2349 V
+coldstart                                          fast    10       peak 1.2784 to 1.3207 V, 10 above 1.26 V
+coldstart, pair at W/L 36/3 (108 um2)              fast    10       peak 1.2469 to 1.3374 V, 7 above 1.26 V
+=================================================  ======  =======  ==================================================
+
+The commands were `signoff sim build/scratch/ldo.toml ss_time --corner slow --samples 10 --at vdd=1.45 -j 2`, `signoff sim build/scratch/ldo.toml ldo_err --corner C --samples 30 -j 2` and `signoff sim signoff/elltag_supply.toml coldstart --corner C --samples 10 -j 2`, and the netlist is kept as ``build/scratch/ldo_tail_preset.spice``. The cold start fails because with EN tied to VRECT ldo_en is high before the bandgap runs, and the preset never acts. A nominal run at fast with VREF, FB and the tail saved (scratch bench cs_dbg, 108 um2) shows the tail rising from 0.68 to 0.94 V as IB_LDO arrives. VREF then peaks at 0.725 V at 7.5 us and stays above 0.6 V for about 3 us, while the follower runs the ramp up within 1 us, so VREG follows the raised VREF to 1.270 V. The error of 5.65 mV at tt is also above the 4.28 mV of the earlier 144 um2 attempt, and the mirrors' share measured by the sensitivity run at 32 um2 does not account for the difference. Its cause was not traced.
+
+A VREF buffer (the second remedy) was not built. A buffer with a 2 mV sigma at VREG needs an input pair of about the LDO pair's area on VREF, so it would meet the same cold-start coupling unless its own tail is held before the bias arrives. The kept LDO remains the 32 um2 design above, with the LDO's error at 6.33 mV (tt) and 6.34 mV (fast) against 5 mV.
+
 **VREG centring after the resizing.** The new mirrors moved VREG's mean down by about 4 mV. XRTOP5 went from 300 to 310.8 um, which puts the mean of 30 samples of `signoff sim signoff/elltag_supply.toml vreg_sigma --corner tt --samples 30 -j 2` at 1.1994 V (1.2032 V without mismatch).
 
 Power-good comparator

@@ -196,7 +196,7 @@ coldstart                                          fast    10       peak 1.2784 
 coldstart, pair at W/L 36/3 (108 um2)              fast    10       peak 1.2469 to 1.3374 V, 7 above 1.26 V
 =================================================  ======  =======  ==================================================
 
-The commands were `signoff sim build/scratch/ldo.toml ss_time --corner slow --samples 10 --at vdd=1.45 -j 2`, `signoff sim build/scratch/ldo.toml ldo_err --corner C --samples 30 -j 2` and `signoff sim signoff/elltag_supply.toml coldstart --corner C --samples 10 -j 2`, and the netlist is kept as ``build/scratch/ldo_tail_preset.spice``. The cold start fails because with EN tied to VRECT ldo_en is high before the bandgap runs, and the preset never acts. Nominal runs at fast with VREF, FB and the tail saved (scratch bench cs_dbg, the coldstart deck with more nodes saved) compare the 108 um2 pair with the kept design. In both, VREF overshoots to about 0.73 V at 7.5 us in the bandgap's own start, and the follower runs the ramp up within 1 us while FB is still above VREF. With the larger pair on VREF's 1.5 Mohm output, VREF falls back more slowly (0.623 V against 0.605 V at 10 us), and VREG follows it to a peak of 1.270 V against 1.216 V. The error of 5.65 mV at tt is also above the 4.28 mV of the earlier 144 um2 attempt, and the mirrors' share measured by the sensitivity run at 32 um2 does not account for the difference. Its cause was not traced.
+The commands were `signoff sim build/scratch/ldo.toml ss_time --corner slow --samples 10 --at vdd=1.45 -j 2`, `signoff sim build/scratch/ldo.toml ldo_err --corner C --samples 30 -j 2` and `signoff sim signoff/elltag_supply.toml coldstart --corner C --samples 10 -j 2`, and the netlist is kept as ``build/scratch/ldo_tail_preset.spice``. The cold start fails because with EN tied to VRECT ldo_en is high before the bandgap runs, and the preset never acts. Nominal runs at fast with VREF, FB and the tail saved (scratch bench cs_dbg, the coldstart deck with more nodes saved) compare the 108 um2 pair with the kept design. In both, VREF overshoots to about 0.73 V at 7.5 us in the bandgap's own start, and the follower runs the ramp up within 1 us while FB is still above VREF. With the larger pair on VREF's 1.5 Mohm output, VREF falls back more slowly (0.623 V against 0.605 V at 10 us), and VREG follows it to a peak of 1.270 V against 1.216 V. The error of 5.65 mV at tt is also above the 4.28 mV of the earlier 144 um2 attempt. The sensitivity run on the same netlist (`python3 build/scratch/sens/sens.py RUN OUT --cells ldo` on tt sample 1 of that ldo_err run) predicts 4.09 mV at tt, with 2.57 mV from the pair, so about 3.9 mV of the sampled error lies outside its threshold-voltage terms. A likely source is the current-factor mismatch of the mirrors in strong inversion, which the run does not shift, but this was not checked.
 
 A VREF buffer (the second remedy) was not built. A buffer with a 2 mV sigma at VREG needs an input pair of about the LDO pair's area on VREF, so it would meet the same cold-start coupling unless its own tail is held before the bias arrives. The kept LDO remains the 32 um2 design above, with the LDO's error at 6.33 mV (tt) and 6.34 mV (fast) against 5 mV.
 

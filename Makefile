@@ -91,6 +91,12 @@ vreg-spread: seq layout
 	signoff sim $(CONFIG) line --corner tt,fast --samples 100 --out build/vreg_spread -j 4
 	$(PYTHON) -m elltag.spread build/vreg_spread/spec/values.csv line_vreg_min line_vreg_max
 
+# Power-good trip points over 30 samples at every corner, outside CI (results in doc/design_log.rst)
+.PHONY: pg-thresholds
+pg-thresholds:
+	signoff sim bench/pg_thresholds.toml pg_thresholds --corner tt,slow,fast --samples 30 --out build/pg_thresholds -j 2
+	$(PYTHON) -m elltag.spread build/pg_thresholds/spec/values.csv pg_rise pg_fall pg_ov_trip pg_ov_release pg_vref
+
 # Sequencer logic bench and OpenROAD flow
 .PHONY: seq-tb seq-flow
 

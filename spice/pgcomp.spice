@@ -10,7 +10,7 @@ XRT VREG DIV VSS sky130_fd_pr__res_high_po w=0.35 l=2569.6
 XRB1A DIV OVDIV VSS sky130_fd_pr__res_high_po w=0.35 l=200.3
 XRB1B OVDIV HYS VSS sky130_fd_pr__res_high_po w=0.35 l=2501.3
 XRB2 HYS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=29.2
-XMHYS HYS OUT2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHYS HYS UVBAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Divider speed-up
 * The MIM carries VREG's edges to DIV past the 1.2 Mohm tap and the gate of
@@ -40,6 +40,12 @@ XMN3 OUT2 OUT1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 * Undervoltage flag, high while VREG is above its low threshold
 XMP4 UVOK OUT2 VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN4 UVOK OUT2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Hysteresis switch drive
+* XMHYS follows the flag, not OUT2, so the hysteresis is switched at the same
+* OUT2 level as UVOK and the comparator cannot rest between the two.
+XMP8 UVBAD UVOK VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN8 UVBAD UVOK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Overvoltage comparator, 25 nA tail
 * Its offset only has to keep the highest regulated VREG below the trip, so the pair is half the size and loads VREF less.

@@ -143,6 +143,56 @@ The offset and the rising point are within reach, but a DIV-side pair large enou
 
 **Narrower hysteresis.** The hysteresis resistor XRB2 went from 70.7 to 35 um, with XRB1B lengthened by the same amount, so PG_RAW still falls at 1.160 V and flags overvoltage at 1.255 V, and rises at 1.168 V instead of 1.175 V (nominal, VREF 0.598 V). `signoff sim signoff/elltag_supply.toml en_pulse --corner slow --samples 10` then lost 1 of 10 runs (sample 10) instead of 3 (samples 4, 9 and 10 in the CI run before the change), and droop at slow gave the same figures. This is kept, and the window stays in ``signoff/pending``.
 
+**Answer 3.2 us after the rising point.** From a stiff VRECT of 1.45 V at slow, PG_RAW rose 3.2 to 3.4 us after VREG passed the rising point (`signoff sim signoff/elltag_supply.toml wakeup_stiff --corner slow --samples 10 -j 2`, schematic: pg_us 18.40 to 20.08 us, 1.50 to 3.47 us after settle_us). Two causes add up. DIV lags VREG by about 0.45 us, because the 1.2 Mohm tap drives the 64 um2 gate of XMP1, the overvoltage pair's gate on OVDIV and the poly's own capacitance (the tap's corner is 355 kHz at slow, against 1 MHz for the resistors alone). And VREG approaches its regulated level from below, so the pair sees only a few mV of overdrive and steers a few nA of its 25 nA a side into OUT1, which has to rise from VSS to XMN3's threshold. The fix has four parts.
+
+1. A 16 x 16 um MIM (XCSP) from VREG to DIV compensates the divider. It is sized a little above the compensated value at slow, because an undersized MIM leaves a slow tail on DIV that costs more than a small lead. A scratch bench with pgcomp alone (VREF 0.598 V behind 1.5 Mohm, an ideal 50 nA bias sink, VREG ramped at 0.28 V/us to 1.10 V and then settling with 0.25 us to 10 mV above the rising point) gave 1.22 us at 12 x 12 um, 0.71 us at 13 x 13 um, 0.14 us at 15 x 15 um and -0.02 us at 16 x 16 um at slow, and 0.29 us at fast and 0.09 us at tt for 16 x 16 um.
+2. The undervoltage tail doubles to 100 nA (XMPT1 and XMPT2). The overvoltage comparator, whose offset only has to keep the highest regulated VREG below its trip, moves to a pair of 8/4, a mirror of 2/8 and 25 nA in its tail and second stage, so the budget holds.
+3. A falling delay of about 2 us (2.36 us at slow, 2.22 us at tt, 2.00 us at fast for a 45 mV step down, scratch bench) follows the flags. LATE is charged by a 1/8 bias copy into a 4 x 4 um MIM once either flag is bad and is cleared at once when both are good, and EN low sets it directly. PG_RAW therefore rises at the comparator's speed and rides out short dips, which the MIM now passes to DIV.
+4. The divider is trimmed (XRB1A 200.3 um, XRB1B 2501.3 um, XRB2 29.2 um), so PG_RAW rises at 1.166 V, falls at 1.160 V and flags overvoltage at 1.255 V (scratch bench, tt, VREF 0.598 V). The hysteresis is 6.5 mV instead of 8 mV, so the lowest regulated VREG (1.185 V) clears the rising point by 3 sigma of a 5 mV LDO offset and a 3.7 mV comparator offset.
+
+With the falling delay and the hysteresis switch of the next entry, the scratch copy of the wakeup_stiff deck that also saves v(xreg.pg_raw) (slow, 1.45 V, seeds 1 to 10) puts PG_RAW 0.12 to 0.35 us after VREG passes each die's rising point (1.166 V scaled by the die's VREF), against 3.42 us on seed 10 before. Quiescent current at tt is 3.715 uA against 3.693 uA in the CI run, and pgcomp alone draws 0.458 uA (0.226 uA from VRECT with the 50 nA bias and 0.232 uA through the divider, scratch bench at tt). The following runs are on the schematic, each with `signoff sim signoff/elltag_supply.toml BENCH --corner CORNER --samples 10 -j 2`.
+
+=============  ==========  ==============================================================
+Bench          Corner      Figures over the 10 samples
+=============  ==========  ==============================================================
+wakeup_stiff   slow        1.45 V: settle 16.51 to 17.48 us, PG 16.48 to 17.47 us; 1.95 V: settle 11.40 to 12.78 us, PG 11.34 to 12.76 us; PG -0.14 to 0.26 us after settle
+droop          slow        PG high on all 10, droop 26.7 to 32.8 mV
+droop          tt, fast    PG high on all 20
+line           tt, slow,   PG high over the 30 uA, 1.45 V window on all 30, VREG 1.1641 to 1.2294 V
+               fast
+en_pulse       slow        restart 15.87 to 16.78 us, one PG rise for each pulse, never with VREG below 1.14 V
+brownout       slow, fast  VREG at the fall of PG 1.1859 to 1.2159 V (slow), 1.1676 to 1.2011 V (fast)
+bgr_start      slow        0.023 to 0.892 %
+=============  ==========  ==============================================================
+
+Two cuts were not kept. With the 100 nA tail and no MIM, the scratch bench still gave 2.80 us at slow for 10 mV of overdrive, because DIV's lag is the larger part. With the wells of both pairs tied to their tails, which bootstraps the gates' capacitance to the well, the tap's corner rose from 419 to 656 kHz, but the tail then drags VREF through XMP2's gate: VREF behind its 1.5 Mohm rose by 46 mV during the wake-up ramp and the answer stayed at 2.8 us.
+
+**Comparator that rested between two thresholds.** In the scratch bench at tt, VREG ramped at 0.2 mV/us, one seed of 30 dropped PG_RAW for about 50 ns just after it rose. Cause: XMHYS took its gate from OUT2, so the hysteresis was switched only once OUT2 fell below about 0.5 V, while UVOK's inverter flips near 0.85 V. Between the two the comparator has no positive feedback, and the fast comparator could rest there. The old comparator was too slow to show it. Fix: an inverter on UVOK (UVBAD) drives XMHYS, so the hysteresis is switched at the flag's own threshold. The same 30 seeds then gave one clean rise and fall of the undervoltage flag each, with 3.65 mV of offset sigma for the falling point at VREG and 6.5 mV for the overvoltage trip. Two of them released the overvoltage flag 14 and 33 mV below its trip, which the 90 dies of the next entry do not show (3.3 to 5.4 mV), and the cause is not known yet. The change adds two devices ahead of the overvoltage comparator in the netlist, so the fixed seeds draw that comparator's mismatch afresh.
+
+**Trip points over 30 samples.** `make pg-thresholds` runs bench/pg_thresholds.sp through bench/pg_thresholds.toml, with the real bandgap and pgcomp, EN rising at 1 us, VRECT at the corner's vdd through 100 ohm and VREG held at 1.12 V for 30 us and then ramped at 0.25 mV/us to 1.30 V and back. elltag/thresholds.py takes each trip where PG_RAW crosses half of VRECT, and ``elltag.spread`` summarises the 30 samples of each corner. Because the bandgap is simulated too, every VREF term that the corners hold is included: each die's VREF mismatch (4.0 to 4.2 mV sigma) and the corners' process and temperature. The figures below are on the final pgcomp (schematic, 30 samples at each of tt, slow and fast), in V.
+
+==============  ======  =======  ===========  =======  ========
+Trip point      Corner  Mean     Sigma (mV)   Least    Greatest
+==============  ======  =======  ===========  =======  ========
+Rise            tt      1.16543  8.48         1.14483  1.17870
+Rise            slow    1.16633  8.75         1.14468  1.17988
+Rise            fast    1.16380  8.17         1.14443  1.17685
+Fall            tt      1.15874  8.42         1.13824  1.17199
+Fall            slow    1.15972  8.68         1.13821  1.17312
+Fall            fast    1.15709  8.13         1.13784  1.17007
+OV trip         tt      1.25632  11.52        1.23623  1.28380
+OV trip         slow    1.25759  11.81        1.23656  1.28568
+OV trip         fast    1.25445  11.24        1.23449  1.28118
+OV release      tt      1.25203  11.49        1.23170  1.27937
+OV release      slow    1.25287  11.77        1.23150  1.28077
+OV release      fast    1.25052  11.20        1.23087  1.27712
+VREF            tt      0.59806  4.11         0.58730  0.60461
+VREF            slow    0.59849  4.23         0.58715  0.60509
+VREF            fast    0.59734  4.00         0.58729  0.60381
+==============  ======  =======  ===========  =======  ========
+
+Over the three corners and 3 sigma, the falling point lies within 1.133 to 1.186 V, the rising point within 1.139 to 1.193 V, the overvoltage trip within 1.221 to 1.293 V and its release within 1.217 to 1.288 V. Six of the 90 dies fall below 1.14 V (lowest 1.1378 V), as the PG window in the architecture foresees, and the brown-out still drops PG through REF_OK. The corners' mean VREF differs by only 0.2 %, so if VREF's process and temperature term reaches the 1.0 % of the VREG budget, each band widens by 12 to 13 mV at either end. Scaled by each die's own VREF to 0.598 V, which removes the VREF terms, the rising point is 1.1651 to 1.1654 V on average with 4.4 mV sigma, the falling point 1.1584 to 1.1588 V with 4.4 mV, and the overvoltage trip 1.2558 to 1.2566 V with 6.6 to 6.8 mV. The hysteresis is 6.4 to 6.9 mV and the overvoltage release lies 3.3 to 5.4 mV below its trip on every die. With this in-circuit sigma the rising point sits 19.6 to 19.9 mV below the lowest mean regulated VREG (1.185 V) against 20.0 mV for 3 sigma of the 5 mV LDO offset and pgcomp's 4.4 mV, so it misses by up to 0.4 mV (with the 3.65 mV of the scratch bench, 18.6 mV are needed), and the highest regulated VREG (1.215 V) lies 41 mV below the overvoltage trip against 25 mV needed. While the bandgap starts with VREG held at 1.12 V, PG_RAW is high for 0.3 to 4 us as VREF passes between OVDIV and DIV, which the falling delay stretches past REF_OK's rise. In the regulator the LDO is still off at that time, so VREG is near 0, and en_pulse at slow shows no such pulse.
+
 Sequencer
 ---------
 

@@ -15,7 +15,7 @@ XMHYS HYS UVBAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 * Divider speed-up
 * The MIM carries VREG's edges to DIV past the 1.2 Mohm tap and the gate of
 * XMP1, which otherwise lag VREG by about 0.5 us. It is sized a little above
-* the compensated value at slow, so DIV never lags at the other corners.
+* the compensated value at slow, so DIV lags by little at fast.
 XCSP VREG DIV sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * Bias mirror, 50 nA from the bandgap
@@ -26,7 +26,7 @@ XMPT1 TAIL IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29
 XMPT2 TAIL IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Input pair and mirror load
-* 64 um2 of gate and 32 um2 of mirror for about 3.6 mV of offset sigma at VREG
+* 64 um2 of gate and 32 um2 of mirror for about 4 mV of offset sigma at VREG
 * The VREF-side gates are kept at this size because they slow VREF, which the LDO's soft start already pulls during bgr_start at slow.
 XMP1 MIR DIV TAIL VRECT sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMP2 OUT1 VREF TAIL VRECT sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58

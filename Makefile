@@ -93,7 +93,7 @@ vreg-spread: seq layout
 
 # Power-good trip points over 30 samples at every corner, outside CI (results in doc/design_log.rst)
 .PHONY: pg-thresholds
-pg-thresholds:
+pg-thresholds: seq layout
 	signoff sim bench/pg_thresholds.toml pg_thresholds --corner tt,slow,fast --samples 30 --out build/pg_thresholds -j 2
 	$(PYTHON) -m elltag.spread build/pg_thresholds/spec/values.csv pg_rise pg_fall pg_ov_trip pg_ov_release pg_vref
 

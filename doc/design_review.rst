@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation, with no simulation. The table below gives each failing case that held for the plan, the fix taken, and the bench or run that covers it. Rows 1 to 10 are the first review, rows 11 to 15 the second, and rows 16 to 23 the review of the first working circuit, which also ran the benches at corners and mismatch samples that their rows did not yet use. A bench named here is a bench of ``signoff/elltag_supply.toml``, run by ``signoff run`` at every corner that its row names unless the row says otherwise.
+The plan was reviewed twice by reading and hand calculation, with no simulation. The table below gives each failing case that held for the plan, the fix taken, and the bench or run that covers it. Rows 1 to 10 are the first review, rows 11 to 15 the second, rows 16 to 23 the review of the first working circuit, which also ran the benches at corners and mismatch samples that their rows did not yet use, and rows 24 to 32 the review of the corners. Rows 30 and 33 to 36 of that review belong to the envelope detector and the drawn bandgap and LDO, which are not built yet. A bench named here is a bench of ``signoff/elltag_supply.toml``, run by ``signoff run`` at every corner that its row names unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,43 @@ The plan was reviewed twice by reading and hand calculation, with no simulation.
      - did not hold
      - None needed: REF_OK comes from a settling timer, a headroom canary and a VREF floor comparator, which are ratios of the core's own devices.
      - wakeup at slow
+   * - 24
+     - Wake-up at VRECT 1.45 V misses 20 us on slow dies.
+     - major
+     - The LDO's soft start now drives a falling current into FB and takes 5.3 to 5.5 us at slow (was 7.3 us), and pgcomp raises PG_RAW 0.12 to 0.35 us after VREG passes its rising point (was 3.2 us). From a stiff 1.45 V at slow, PG now comes 14.0 to 14.8 us after EN (schematic, 10 samples, `signoff sim signoff/elltag_supply.toml wakeup_stiff --corner slow`, and the CI run in the README). EN to REF_OK is still about 10 us against its 8 us budget, because the faster bandgap that met it overshot the cold start (design log, Bandgap), so the budget stays in ``signoff/pending`` (wakeup_budget).
+     - wakeup_stiff_settle and wakeup_stiff_power_good, 10 samples at every corner at 1.45 V and 1.95 V
+   * - 25
+     - VREG's sigma is 13 mV, and its causes are structural.
+     - major
+     - The soft start no longer moves the OTA's tail under VREF's gate, and the LDO's mirrors, bias and pair were resized, which cut the LDO's own error from 11.2 to 6.33 mV. VREG's sigma is 9.43 mV at tt and 9.42 mV at fast against 8 mV. Larger LDO pairs (three sizes and a tail preset) lost the fast cold start, and the bandgap with four times the core sources' area (7.64 mV) lost the cold start and the wake-up VRECT floor, so the row stays in ``signoff/pending``.
+     - vreg_sigma (30 samples at tt and fast); make vreg-spread was not run again on this design
+   * - 26
+     - pgcomp answers 3.2 us after VREG crosses its rising point.
+     - major
+     - A 16 x 16 um MIM from VREG to DIV, a 100 nA undervoltage tail, and a falling delay of about 2 us, so PG_RAW follows VREG within 0.35 us at slow and rides out the load step's dip.
+     - wakeup_stiff_power_good; droop_power_good (1 of 30 dies still misses, on the pending list)
+   * - 27
+     - The PCE figure is not the field's PCE.
+     - minor
+     - pce_pct is the model rectifier's DC output power into 1.45 V over the available power at -10 dBm (32.97 % at tt), with the extracted core's figure beside it (pce_transistor_pct, 33.11 %) and the end-to-end efficiency as pce_end_to_end_pct (23.06 %).
+     - pce_m10 (model bench); tests/test_model.py known-answer cases
+   * - 28
+     - The README's results table calls extracted and model figures schematic.
+     - minor
+     - doc/results.py names each row's netlist from its bench, as the datasheet does.
+     - the regenerated README table
+   * - 29
+     - Records that predate the design they describe.
+     - minor
+     - make sweep and make pg-thresholds ran on the final design and name their commit. make bgr-skew and make vreg-spread were not run again, because the bandgap is unchanged and time went to the rows; their records say so.
+     - README (model sweep), design log (Power-good comparator, LDO)
+   * - 31
+     - PG's absolute trip points leave out VREF's corner term.
+     - major
+     - The falling and overvoltage points are set at 1.160 V and 1.255 V nominal, and make pg-thresholds (real bandgap and pgcomp, 30 samples at every corner) states their bands with every VREF term in the datasheet. PG rises on every sample at the lowest regulated VREG, but the 3-sigma margin of the rising point misses by up to 0.4 mV with a 5 mV LDO offset, so pg_window stays pending.
+     - line_power_good and brownout_power_good, 10 samples at every corner; make pg-thresholds
+   * - 32
+     - The plan for VREG's sigma misread the recorded attempts.
+     - major
+     - A sensitivity run on a rebuilt attempt 4 predicts 7.8 mV at VREG, where the recorded shares gave only 4.7 mV, because they left out the bandgap's OTA load, output sources and resistors and the LDO's mirrors, bias and replica (design log, LDO). No VREF capacitor and no buffer were added, and every change of area was run with bgr_start and coldstart at fast.
+     - vreg_sigma; bandgap_startup and coldstart with samples

@@ -88,8 +88,10 @@ bgr-skew: seq layout
 # VREG spread over 100 samples at typical and fast, outside CI (results in doc/design_log.rst)
 .PHONY: vreg-spread
 vreg-spread: seq layout
-	signoff sim $(CONFIG) line --corner tt,fast --samples 100 --out build/vreg_spread -j 4
-	$(PYTHON) -m elltag.spread build/vreg_spread/spec/values.csv line_vreg_min line_vreg_max
+	status=0; \
+	signoff sim $(CONFIG) line --corner tt,fast --samples 100 --out build/vreg_spread -j 4 || status=1; \
+	$(PYTHON) -m elltag.spread build/vreg_spread/spec/values.csv line_vreg_min line_vreg_max || status=1; \
+	exit $$status
 
 # Power-good trip points over 30 samples at every corner, outside CI (results in doc/design_log.rst)
 .PHONY: pg-thresholds

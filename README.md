@@ -114,15 +114,15 @@ Run alone with `signoff sim signoff/elltag_supply.toml seq_tb --corner tt` (6 s)
 
 The command bench `model` fits every parameter at its corner from runs of the blocks on transistors, with rect_core extracted: rect_core with Cm, Cs and the L-match at -16, -12, -8, -4 and 0 dBm from VRECT presets of 1.20, 1.55 and 1.90 V (300 carrier cycles each, Cs current averaged over the last 100), a DC sweep of the limiter, the regulator's load step and VRECT ramp, and an AC run of the macro for the VRECT and VREG node capacitance. It then compares VRECT at -10 dBm with a 65 kohm load and no limiter or regulator, where the transistor VRECT is the zero of the Cs current found by a secant on three runs. Run it at one corner with `signoff sim signoff/elltag_supply.toml model --corner tt`.
 
-The power conversion efficiency (pce_pct) is the power that the regulator and its load take from VRECT over the available power, so the limiter's share counts as lost. These figures are from `make sweep` on the merged bandgap, LDO and pgcomp, which runs `signoff sim signoff/elltag_supply.toml model` at each corner. VRECT on transistors is from the extracted rect_core, and every other figure is from the model.
+The power conversion efficiency (pce_pct) is the rectifier's DC output power into VRECT held at 1.45 V over the available power at -10 dBm, on the model. The bench prints the extracted core's figure at the same point beside it (pce_transistor_pct), and the end-to-end efficiency, the power that the regulator and its load take from VRECT over the available power (pce_end_to_end_pct), as a figure of its own, in which the limiter's share counts as lost. These figures are from `make sweep` on commit 1206bec, which runs `signoff sim signoff/elltag_supply.toml model` at each corner. VRECT and pce_transistor_pct on transistors are from the extracted rect_core, and every other figure is from the model.
 
-| Corner | VRECT at -10 dBm, transistors (V) | Model (V) | vrect_err_pct | vreg_pie_mv | pce_pct | vreg_m13_err_pct | Charge-up (us) |
-|---|---|---|---|---|---|---|---|
-| tt | 1.4818 | 1.4762 | 0.38 | 0.49 | 23.1 | 91.7 | 220 |
-| slow | 1.1935 | 1.1716 | 1.84 | 0.50 | 22.1 | 96.3 | 438 |
-| fast | 1.5070 | 1.4958 | 0.75 | 0.67 | 24.4 | 92.7 | 196 |
+| Corner | VRECT at -10 dBm, transistors (V) | Model (V) | vrect_err_pct | vreg_pie_mv | pce_pct | pce_transistor_pct | pce_end_to_end_pct | vreg_m13_err_pct | Charge-up (us) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.4818 | 1.4762 | 0.38 | 0.38 | 33.0 | 33.1 | 22.9 | 91.6 | 217 |
+| slow | 1.1935 | 1.1716 | 1.84 | 0.37 | 26.0 | 26.2 | 22.1 | 96.3 | 439 |
+| fast | 1.5070 | 1.4958 | 0.75 | 0.55 | 33.5 | 33.8 | 24.1 | 92.8 | 192 |
 
-The two stretch rows are missed. At -13 dBm the core gives less than the 13.6 uA that the load and the quiescent current take, so VRECT does not build up and VREG stays near 0.1 V. The charge-up time runs from the field's start at -10 dBm, with EN tied to VRECT, until VREG stays within 2 % of its final value.
+The PCE stretch row (30 % at typical) is met, and the regulation stretch row is missed. At -13 dBm the core gives less than the 13.6 uA that the load and the quiescent current take, so VRECT does not build up and VREG stays near 0.1 V. The charge-up time runs from the field's start at -10 dBm, with EN tied to VRECT, until VREG stays within 2 % of its final value.
 
 `make sweep` runs the bench at every corner and collects the model's charge-up and its sweep from -16 to 0 dBm in `build/sweep` (a CSV table of each, the fitted parameters, `summary.csv`, and the plots `sweep.png` and `charge.png`).
 

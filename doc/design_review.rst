@@ -136,7 +136,7 @@ The plan was reviewed twice by reading and hand calculation, with no simulation.
      - VREG's sigma is 13 mV, and its causes are structural.
      - major
      - The soft start no longer moves the OTA's tail under VREF's gate, and the LDO's mirrors, bias and pair were resized, which cut the LDO's own error from 11.2 to 6.33 mV. VREG's sigma is 9.43 mV at tt and 9.42 mV at fast against 8 mV. Larger LDO pairs (three sizes and a tail preset) lost the fast cold start, and the bandgap with four times the core sources' area (7.64 mV) lost the cold start and the wake-up VRECT floor, so the row stays in ``signoff/pending``.
-     - vreg_sigma (30 samples at tt and fast); make vreg-spread was not run again on this design
+     - vreg_sigma (30 samples at tt and fast); make vreg-spread (100 samples at tt and fast, design log, LDO)
    * - 26
      - pgcomp answers 3.2 us after VREG crosses its rising point.
      - major
@@ -155,8 +155,8 @@ The plan was reviewed twice by reading and hand calculation, with no simulation.
    * - 29
      - Records that predate the design they describe.
      - minor
-     - make sweep and make pg-thresholds ran on the final design and name their commit. make bgr-skew and make vreg-spread were not run again, because the bandgap is unchanged and time went to the rows; their records say so.
-     - README (model sweep), design log (Power-good comparator, LDO)
+     - make sweep, make bgr-skew, make vreg-spread and make pg-thresholds ran again on the final design, and each record names its commit.
+     - README (model sweep), design log (Bandgap, LDO, Power-good comparator)
    * - 31
      - PG's absolute trip points leave out VREF's corner term.
      - major

@@ -95,7 +95,7 @@ bgr_hold   slow    0.00002 to 0.0047 %
 
 **Start-up detector that did not flip at 1.95 V.** With EN stepped at VRECT 1.95 V and 70 C, one fast die of 10 (the sleep bench with mismatch, `signoff sim signoff/elltag_supply.toml sleep --corner fast --samples 10`) never started the bandgap, and a bench copy with only the bandgap and pgcomp, EN at 1.95 V, lost 5 of 30 seeds. Cause: while the core is dead, DN can rise only to the detector pair's tail, about one VSG of the pair (0.55 V at ff, 70 C), and at VRECT 1.95 V the hvt pull-up of the DN inverter (W/L 0.42/4) has 1.4 V of overdrive, so on some dies DNB stayed at 1.5 V and the kick never started. No CI bench stepped EN at 1.95 V with mismatch, because wakeup runs from 1.7 V and bgr_start ramps VRECT. Fix: the pull-up is 0.42/16. All 30 seeds of the bench copy and all 10 sleep samples then start (55 to 73 nA of sleep current), bgr_start at slow gives 0.0037 to 0.895 % and at fast 0.038 to 0.184 %, bgr_hold at slow at most 0.0047 %, and wakeup at fast meets its rows on all 10 samples. The project row sleep_current_mismatch now runs the sleep bench with 10 samples at fast, and it gives no figure on the die that failed.
 
-**Faster start-up and a larger core, not taken.** A bandgap built for both the wake-up budget and VREF's sigma was run with the LDO and pgcomp of this release: core sources A, B and the output sources at four times their area (two strings of four units, with source resistors 0.69 um wide), a 1 : 24 bipolar group (82 mV of delta-VBE instead of 54 mV, which divides every offset at the OTA input by 1.5 on its way to VREF), the OTA pair at twice its area, R3 as two parallel strings, a preset diode of about 20 uA that lands PG within about 1.3 us, a 2 uA precharge of VA and VB, and a kick armed while EN is low. `signoff sim signoff/elltag_supply.toml bgr_start bgr_hold coldstart wakeup wakeup_stiff droop loop line brownout en_pulse sleep quiescent vreg_sigma --corner tt,slow,fast -j 6` (schematic, 10 samples where the rows take them, 30 for vreg_sigma) gave VREG's sigma 7.64 mV at tt and 7.86 mV at fast, REF_OK about 3.5 us after EN at fast and 1.95 V, and PG 10.2 to 11.1 us after EN at slow from a stiff 1.45 V. Two rows that the kept bandgap meets were lost: coldstart_overvoltage peaked at up to 1.3363 V with 27 of 30 dies above 1.26 V, and wakeup_vrect_floor fell to 1.2826 V on 10 of 30 fast dies, while bandgap_startup at slow reached 0.929 %. A later cut that drops the preset to about 5 uA once the core runs gave the same two misses (`signoff sim signoff/elltag_supply.toml coldstart wakeup --corner tt,fast -j 6`: cold-start peaks up to 1.3229 V on 18 of 20 dies, VRECT at 25 us down to 1.2931 V on 8 of 20). The cold-start peak with the kept bandgap and the same LDO is 1.2852 V at worst, so the overshoot comes with the faster bandgap, but these runs did not isolate its mechanism, and VRECT's sag follows from the larger start-up and core currents drawn from Cs. The bandgap of the previous release is kept, so VREF's sigma stays 4.15 mV (8.3 mV at VREG) and EN to REF_OK about 10 us at slow.
+**Faster start-up and a larger core, not taken.** A bandgap built for both the wake-up budget and VREF's sigma was run with the LDO and pgcomp of this release: core sources A, B and the output sources at four times their area (two strings of four units, with source resistors 0.69 um wide), a 1 : 24 bipolar group (82 mV of delta-VBE instead of 54 mV, which divides every offset at the OTA input by 1.5 on its way to VREF), the OTA pair at twice its area, R3 as two parallel strings, a preset diode of about 20 uA that lands PG within about 1.3 us, a 2 uA precharge of VA and VB, and a kick armed while EN is low. `signoff sim signoff/elltag_supply.toml bgr_start bgr_hold coldstart wakeup wakeup_stiff droop loop line brownout en_pulse sleep quiescent vreg_sigma --corner tt,slow,fast -j 6` (schematic, 10 samples where the rows take them, 30 for vreg_sigma) gave VREG's sigma 7.64 mV at tt and 7.86 mV at fast, REF_OK about 3.5 us after EN at fast and 1.95 V, and PG 10.2 to 11.1 us after EN at slow from a stiff 1.45 V. Two rows that the kept bandgap meets were lost: coldstart_overvoltage peaked at up to 1.3363 V with 27 of 30 dies above 1.26 V, and wakeup_vrect_floor fell to 1.2826 V on 10 of 30 fast dies, while bandgap_startup at slow reached 0.929 %. A later cut that drops the preset to about 5 uA once the core runs gave the same two misses (`signoff sim signoff/elltag_supply.toml coldstart wakeup --corner tt,fast -j 6`: cold-start peaks up to 1.3229 V on 18 of 20 dies, VRECT at 25 us down to 1.2931 V on 8 of 20). The cold-start peak with the kept bandgap and the same LDO is 1.2852 V at worst, so the overshoot comes with the faster bandgap, but these runs did not isolate its mechanism, and VRECT's sag follows from the larger start-up and core currents drawn from Cs. A final cut of the same bandgap (a 15 uA kick preset that starts with EN, the core loop crossing over at 39 to 48 kHz with its dominant pole at PG, R2 and R3 trimmed again) gave, against the LDO and pgcomp of the previous release, EN to REF_OK in 6.0 to 6.9 us at slow and 1.45 V, VREF's sigma 1.91 mV at tt and 1.93 mV at fast (30 samples), and cold-start peaks of 1.2250 to 1.2592 V at fast. Merged with the LDO and pgcomp of this release, the same check run (`-j 8`) gave VREG's sigma 7.30 mV, PG at most 11.13 us after EN from a stiff 1.45 V at slow, and every row met except two: coldstart_overvoltage peaked at up to 1.3229 V on 25 of 30 dies, and wakeup_vrect_floor fell to 1.2931 V on 8 of 30 fast dies. The cold-start overshoot therefore comes from the fast bandgap together with the feedback-side soft start, which these runs did not take apart. The bandgap of the previous release is kept, so VREF's sigma stays 4.15 mV (8.3 mV at VREG) and EN to REF_OK about 10 us at slow. The final cut is not in this release.
 
 LDO
 ---

@@ -8,18 +8,10 @@ import sys
 import tomllib
 
 from markers import read_marked, write_marked
-from netlists import source
+from netlists import rows_of, source
 
 BEGIN = ".. characteristics"
 END = ".. end of characteristics"
-
-def rows_of(paths):
-    rows = []
-    for path in paths:
-        with open(path, "rb") as handle:
-            rows += tomllib.load(handle).get("spec", [])
-    return rows
-
 
 def limit_text(row):
     parts = []

@@ -1,29 +1,39 @@
-"""Netlist behind each bench's figures, for the generated tables."""
+"""Rows of the sign-off configuration and the netlist behind each bench's figures, for the generated tables."""
+import tomllib
 
 CARRIER_BENCHES = {"harvest_m10", "harvest_m8", "clamp_0dbm"}
+# Long text for the datasheet and a few words for a status column
 SOURCES = {
-    "model": "model, fitted from extracted rect_core and schematic blocks; VRECT agreement against extracted rect_core",
-    "seq_tb": "RTL in Icarus, with the kit's latch model",
-    "seq_flow": "routed sequencer (OpenROAD), slow and fast Liberty",
-    "rect": "extracted rect_core",
+    "model": ("model, fitted from extracted rect_core and schematic blocks; VRECT agreement against extracted rect_core",
+              "on the model"),
+    "seq_tb": ("RTL in Icarus, with the kit's latch model", "in Icarus"),
+    "seq_flow": ("routed sequencer (OpenROAD), slow and fast Liberty", "on the routed sequencer"),
+    "rect": ("extracted rect_core", "on extracted rect_core"),
 }
-SHORT = {"model": "on the model", "seq_tb": "in Icarus", "seq_flow": "on the routed sequencer",
-         "rect": "on extracted rect_core"}
+CARRIER_SOURCE = ("extracted rect_core, other blocks schematic", "on extracted rect_core and schematic blocks")
+SCHEMATIC_SOURCE = ("schematic", "on the schematic")
+
+
+def rows_of(paths):
+    """The [[spec]] rows of each TOML file, in order."""
+    rows = []
+    for path in paths:
+        with open(path, "rb") as handle:
+            rows += tomllib.load(handle).get("spec", [])
+    return rows
+
+
+def _sources(bench):
+    if bench in SOURCES:
+        return SOURCES[bench]
+    return CARRIER_SOURCE if bench in CARRIER_BENCHES else SCHEMATIC_SOURCE
 
 
 def source(bench):
     """Long description of the netlist, for the datasheet."""
-    if bench in SOURCES:
-        return SOURCES[bench]
-    if bench in CARRIER_BENCHES:
-        return "extracted rect_core, other blocks schematic"
-    return "schematic"
+    return _sources(bench)[0]
 
 
 def short_source(bench):
     """A few words for a status column, such as 'on extracted rect_core'."""
-    if bench in SHORT:
-        return SHORT[bench]
-    if bench in CARRIER_BENCHES:
-        return "on extracted rect_core and schematic blocks"
-    return "on the schematic"
+    return _sources(bench)[1]

@@ -6,7 +6,7 @@ import sys
 import tomllib
 
 from markers import read_marked, write_marked
-from netlists import short_source
+from netlists import rows_of, short_source
 
 BEGIN = "<!-- results -->"
 END = "<!-- end of results -->"
@@ -18,15 +18,11 @@ def name_netlists(table, limits):
     signoff labels every row of a configuration of kind models "schematic",
     so the row is found by its about text and named from its bench.
     """
-    benches = {}
-    for path in limits:
-        try:
-            with open(path, "rb") as handle:
-                rows = tomllib.load(handle).get("spec", [])
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            sys.exit(f"results: cannot read {path}: {error}")
-        for row in rows:
-            benches[re.sub(r"\s+", " ", row.get("about", "")).strip()] = row["figure"].split(".")[0]
+    try:
+        rows = rows_of(limits)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        sys.exit(f"results: cannot read the rows: {error}")
+    benches = {re.sub(r"\s+", " ", row.get("about", "")).strip(): row["figure"].split(".")[0] for row in rows}
     lines = table.splitlines()
     for index, line in enumerate(lines[2:], start=2):
         cells = line.split(" | ")

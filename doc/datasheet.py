@@ -8,7 +8,7 @@ import sys
 import tomllib
 
 from markers import read_marked, write_marked
-from netlists import rows_of, source
+from netlists import row_note, rows_of, source
 
 BEGIN = ".. characteristics"
 END = ".. end of characteristics"
@@ -74,7 +74,10 @@ def main():
         if item.get("pending") is not None:
             status += ", pending"
         about = re.sub(r"\s+", " ", row.get("about", ""))
-        table.append([about, name, limit_text(row), least, greatest, row.get("unit", ""), corners, source(bench),
+        netlist = source(bench)
+        if row_note(name):
+            netlist += f". {row_note(name)}"
+        table.append([about, name, limit_text(row), least, greatest, row.get("unit", ""), corners, netlist,
                       bench, status])
 
     lines = [".. list-table::", "   :header-rows: 1", ""]

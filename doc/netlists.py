@@ -12,6 +12,11 @@ SOURCES = {
 }
 CARRIER_SOURCE = ("extracted rect_core, other blocks schematic", "on extracted rect_core and schematic blocks")
 SCHEMATIC_SOURCE = ("schematic", "on the schematic")
+# Caveats printed beside a row's figure in the datasheet
+ROW_NOTES = {
+    "pie_ripple": "The model holds VREG by a static line regulation and leaves out VRECT's coupling through the LDO, "
+                  "so this figure understates VREG's movement on transistors.",
+}
 
 
 def rows_of(paths):
@@ -32,6 +37,11 @@ def _sources(bench):
 def source(bench):
     """Long description of the netlist, for the datasheet."""
     return _sources(bench)[0]
+
+
+def row_note(name):
+    """Caveat for one row's figure, or an empty string."""
+    return ROW_NOTES.get(name, "")
 
 
 def short_source(bench):

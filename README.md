@@ -126,7 +126,7 @@ The power conversion efficiency (pce_pct) is the rectifier's DC output power int
 | slow | 1.1935 | 1.1716 | 1.84 | 0.37 | 26.0 | 26.2 | 22.1 | 96.3 | 439 |
 | fast | 1.5070 | 1.4958 | 0.75 | 0.55 | 33.5 | 33.8 | 24.1 | 92.8 | 192 |
 
-The PCE stretch row (30 % at typical) is met, and the regulation stretch row is missed. At -13 dBm the core gives less than the 13.6 uA that the load and the quiescent current take, so VRECT does not build up and VREG stays near 0.1 V. The charge-up time runs from the field's start at -10 dBm, with EN tied to VRECT, until VREG stays within 2 % of its final value.
+The model holds VREG by a static line regulation and leaves out VRECT's coupling through the LDO, so vreg_pie_mv understates VREG's movement through the PIE pulse on transistors. The PCE stretch row (30 % at typical) is met, and the regulation stretch row is missed. At -13 dBm the core gives less than the 13.6 uA that the load and the quiescent current take, so VRECT does not build up and VREG stays near 0.1 V. The charge-up time runs from the field's start at -10 dBm, with EN tied to VRECT, until VREG stays within 2 % of its final value.
 
 `make sweep` runs the bench at every corner and collects the model's charge-up and its sweep from -16 to 0 dBm in `build/sweep` (a CSV table of each, the fitted parameters, `summary.csv`, and the plots `sweep.png` and `charge.png`).
 

@@ -25,7 +25,7 @@ harvest: seq layout
 	signoff sim $(CONFIG) harvest_m10 --corner tt
 
 # Tests: measurement cases, then every sign-off check
-test: pytest signoff rect-core
+test: pytest signoff loop-crossings rect-core
 
 pytest: $(VENV_READY)
 	$(VENV)/bin/python -m pytest -q tests
@@ -37,6 +37,11 @@ $(VENV_READY):
 
 signoff: seq layout model
 	signoff run $(CONFIG)
+
+# LDO loop at the passives-low crossing, a configuration of its own
+.PHONY: loop-crossings
+loop-crossings:
+	signoff run signoff/loop_crossings.toml
 
 # rect_core layout, its picture and its own sign-off
 # The GDS is redrawn on every call, because a planted layout fault patches the script.

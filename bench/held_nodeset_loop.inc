@@ -11,6 +11,7 @@
 .param ns_pgc_div = 0.6377 ns_pgc_mir = 0.4988 ns_pgc_out1 = 0.9875 ns_pgc_out2 = 0 ns_pgc_tail = 1.0360
 .param ns_pgc_tailo = 1.0001 ns_pgc_miro = 0.5024 ns_pgc_out1o = 0.1549 ns_pgc_ovok = 1.45 ns_pgc_uvok = 1.45
 .param ns_top_vref = 0.6000 ns_top_ib_ldo = 0.4565 ns_top_ib_cmp = 0.9573 ns_top_ref_ok = 1.45 ns_vreg = 1.2271
+.param ns_vrect = 1.45
 
 .nodeset v(xbgr.va) = {ns_bgr_va} v(xbgr.vb) = {ns_bgr_vb} v(xbgr.pg) = {ns_bgr_pg}
 .nodeset v(xbgr.od) = {ns_bgr_od} v(xbgr.tail) = {ns_bgr_tail} v(xbgr.nt) = {ns_bgr_nt}
@@ -28,4 +29,4 @@
 .nodeset v(xpgc.miro) = {ns_pgc_miro} v(xpgc.out1o) = {ns_pgc_out1o} v(xpgc.ovok) = {ns_pgc_ovok}
 .nodeset v(xpgc.uvok) = {ns_pgc_uvok}
 .nodeset v(vref) = {ns_top_vref} v(ib_ldo) = {ns_top_ib_ldo} v(ib_cmp) = {ns_top_ib_cmp}
-.nodeset v(ref_ok) = {ns_top_ref_ok} v(vreg) = {ns_vreg}
+.nodeset v(ref_ok) = {ns_top_ref_ok} v(vreg) = {ns_vreg} v(vrect) = {ns_vrect}

@@ -62,7 +62,7 @@ rect-core: layout
 # One call a corner, because signoff asks a deck that ignores {vdd} to give a
 # reason whenever the corners of one call differ in vdd.
 CROSSING_CORNERS := ss_cold ff_hot_low ss_passives_low_145 ss_passives_low_195 ff_passives_high_145 ff_passives_high_195
-CROSSING_BENCHES := rect limiter_leak limiter_step limiter_loop bgr_start loop line brownout sleep quiescent wakeup
+CROSSING_BENCHES := rect limiter_leak limiter_step limiter_loop bgr_start loop loop_clamped line brownout sleep quiescent wakeup
 .PHONY: crossings
 
 crossings: seq layout

@@ -73,14 +73,13 @@ One figure misses the limits of the project's own rows there, and one was mended
 Bandgap, LDO, comparator and sequencer
 --------------------------------------
 
-Command: the same ``make crossings`` run, made before the headroom comparator was referred partly to VBE, the start-up detector's pull-up was weakened and pgcomp's hysteresis was narrowed. These figures were not run again after those changes, whose own runs are in the design log. bgr_start ramps VRECT to 1.6 V, line sets 1.45 V and 1.95 V, brownout falls from 1.45 V, quiescent holds 1.6 V and wakeup uses its 1.7 V source, so only loop and sleep differ between the two VRECT ends of a passives crossing.
+Command: the same ``make crossings`` run, made before the headroom comparator was referred partly to VBE, the start-up detector's pull-up was weakened and pgcomp's hysteresis was narrowed. These figures were not run again after those changes, whose own runs are in the design log. bgr_start ramps VRECT to 1.6 V, line sets 1.45 V and 1.95 V, brownout falls from 1.45 V, quiescent holds 1.6 V and wakeup uses its 1.7 V source, so only sleep differs between the two VRECT ends of a passives crossing. The LDO's loop is in the next section.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - bgr_start VREF error (%)
-     - LDO phase margin at 10 / 20 / 30 uA (deg)
      - line VREG (V)
      - brownout VREG at PG's fall (V)
      - Quiescent (uA)
@@ -88,7 +87,6 @@ Command: the same ``make crossings`` run, made before the headroom comparator wa
      - Wake-up VREG / PG (us), VRECT at 25 us (V)
    * - ss_cold
      - 0.002
-     - 67.5 / 72.5 / 75.1
      - 1.1886 to 1.2154
      - 1.205
      - 3.82
@@ -96,7 +94,6 @@ Command: the same ``make crossings`` run, made before the headroom comparator wa
      - 10.4 / 12.5, 1.386
    * - ff_hot_low
      - 0.065
-     - 66.2 / 70.6 / 73.0
      - 1.1852 to 1.2152
      - 1.203
      - 4.15
@@ -104,7 +101,6 @@ Command: the same ``make crossings`` run, made before the headroom comparator wa
      - 9.2 / 11.0, 1.338
    * - ss_passives_low_145
      - 0.001
-     - 63.6 / 69.1 / 72.0
      - 1.1952 to 1.2191
      - 1.210
      - 4.48
@@ -112,7 +108,6 @@ Command: the same ``make crossings`` run, made before the headroom comparator wa
      - 8.6 / 10.4, 1.353
    * - ss_passives_low_195
      - 0.001
-     - 59.8 / 66.0 / 69.3
      - 1.1952 to 1.2191
      - 1.210
      - 4.48
@@ -120,7 +115,6 @@ Command: the same ``make crossings`` run, made before the headroom comparator wa
      - 8.6 / 10.4, 1.353
    * - ff_passives_high_145
      - 0.307
-     - 72.2 / 75.5 / 77.5
      - 1.1738 to 1.2086
      - 1.194
      - 3.15
@@ -128,11 +122,42 @@ Command: the same ``make crossings`` run, made before the headroom comparator wa
      - 13.8 / 16.3, 1.417
    * - ff_passives_high_195
      - 0.307
-     - 69.5 / 73.7 / 75.7
      - 1.1738 to 1.2086
      - 1.194
      - 3.15
      - 10.1
      - 13.8 / 16.3, 1.417
 
-Every block works at every crossing and meets every row that these benches carry: VREF within 1 %, at least 45 degrees of phase margin, VREG within 1.14 to 1.26 V, PG falling above 1.14 V, at most 8 uA active and 300 nA asleep, and wake-up within 20 us with VRECT above 1.30 V at 25 us. The sequencer is in every regulator bench as its synthesised netlist. These runs have no mismatch, so they do not show the spread that the sample rows in ``signoff/pending`` carry.
+Every block works at every crossing and meets every row that these benches carry: VREF within 1 %, VREG within 1.14 to 1.26 V, PG falling above 1.14 V, at most 8 uA active and 300 nA asleep, and wake-up within 20 us with VRECT above 1.30 V at 25 us. The sequencer is in every regulator bench as its synthesised netlist. These runs have no mismatch, so they do not show the spread that the sample rows in ``signoff/pending`` carry.
+
+LDO loop
+--------
+
+Command: ``signoff sim bench/crossings.toml loop loop_clamped --corner C --samples 0 -j 8`` at each crossing, on the LDO with the doubled OTA tail and two replica stacks, and ``signoff sim signoff/elltag_supply.toml loop loop_clamped --corner C --at iload=10u --at temp=0,70`` at tt and slow. The loop bench feeds VRECT from the corner's VRECT behind R_RECT, and loop_clamped from the rectifier's 0 dBm current behind R_RECT into Cs and the limiter, which holds VRECT at its clamp, so loop_clamped gives the same figures at both VRECT ends of a passives crossing. The passives-low case is also a configuration of its own, ``signoff/loop_crossings.toml``, which CI runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Behind R_RECT, 10 / 20 / 30 uA (deg)
+     - Clamped, 10 / 20 / 30 uA (deg)
+   * - ss_cold
+     - 66.3 / 69.5 / 71.1
+     - 57.5 / 60.3 / 61.8
+   * - ff_hot_low
+     - 65.7 / 68.1 / 69.4
+     - 57.2 / 59.5 / 60.7
+   * - ss_passives_low_145
+     - 62.1 / 65.4 / 67.3
+     - 52.6 / 56.1 / 58.0
+   * - ss_passives_low_195
+     - 58.8 / 62.7 / 64.8
+     - 52.6 / 56.1 / 58.0
+   * - ff_passives_high_145
+     - 71.4 / 73.2 / 73.9
+     - 64.9 / 66.0 / 66.3
+   * - ff_passives_high_195
+     - 68.9 / 71.3 / 72.4
+     - 64.9 / 66.0 / 66.3
+
+At 10 uA, tt gives 66.6 and 65.6 degrees behind R_RECT and 59.6 and 58.8 degrees clamped at 0 and 70 C, and slow 68.5 and 68.1, and 61.2 and 60.5 degrees. The least margin lies with the limiter clamping VRECT at ss with resistors and capacitors low, where low passives raise the crossover to about 440 kHz and the limiter makes VRECT stiffer than Cs alone. The LDO before the fix kept 35.8 degrees there (design log, LDO).

@@ -70,6 +70,8 @@ Modes
 
 Regulation. With EN high and the field present, the rectifier delivers 22.8 uA at -10 dBm into VRECT at 1.45 V (rect_current, extracted core, typical, in the run of the table below), and the limiter takes what the regulator and its load do not use, so VRECT settles near the limiter's knee (1.65 to 1.74 V, model, make sweep). VREG is 1.200 V at 20 uA, typical (schematic, a regulator run from a stiff 1.7 V supply, design log, LDO), and PG is high.
 
+Stability. CL (300 pF) sets the LDO's dominant pole, and the loop crosses over at 200 to 530 kHz. The second pole is the pass gate, loaded by two replica stacks of the pass device, so it moves up with the load. The phase margin is at least 57 degrees at the sign-off corners from 10 to 30 uA, whether VRECT is fed behind the rectifier's output resistance or held at the limiter's clamp by the rectifier's 0 dBm current, and at least 52.6 degrees at ss with resistors and capacitors low, where the clamp makes VRECT stiffest (phase_margin, phase_margin_clamped and signoff/loop_crossings.toml, schematic, and ``doc/crossings.rst``). The OTA runs at 0.6 uA of tail current, and with EN high the macro draws 4.63 uA from VRECT at typical, less the load and the limiter (active_quiescent, schematic).
+
 Wake-up. When EN rises, the bandgap starts from its kick, which ends once the headroom canary sees at least about 55 % of the core current. REF_OK rises once the bandgap's settling timer has run and both its headroom canary and its VREF floor report good. The sequencer's REF_SEEN latch then enables the LDO, whose soft start ramps VREG, and PG rises once pgcomp sees VREG inside its window. From a 1.7 V source behind the rectifier's output resistance, VREG is within 2 % and PG is high within about 9 to 13 us of EN, and from a stiff VRECT anywhere from 1.45 to 1.95 V within 16.1 us (wakeup and wakeup_stiff rows, schematic, in the run of the table below). The soft start drives a falling current into the feedback node, so VREG rises in about 5.5 us at slow without moving VREF, and pgcomp raises PG within about 0.35 us of VREG passing its rising point. The canary trips near VRECT 1.27 to 1.31 V at ss and 1.20 to 1.24 V at ff (VRECT ramps of the bandgap alone, design log), so the sag of Cs while CL charges does not drop REF_OK.
 
 Field gaps and brown-out. A dip of REF_OK during a field gap drops PG but leaves the LDO on, because REF_SEEN stays set while EN is high. As VRECT sinks, the canary drops REF_OK, and PG falls while VREG is still above 1.14 V.

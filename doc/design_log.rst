@@ -206,6 +206,23 @@ A VREF buffer (the second remedy) was not built. A buffer with a 2 mV sigma at V
 
 **Cold-start peak after the merge.** With pgcomp's added devices the fixed seeds draw the LDO's mismatch afresh, and `signoff sim signoff/elltag_supply.toml coldstart --corner tt,slow,fast -j 7` (schematic, 10 samples) put fast sample 7 at 1.2852 V, against 1.2275 V at most in the LDO's own runs before the merge. The same run gave droop_power_good low on slow sample 5 and vreg_sigma 9.43 mV at tt and 9.42 mV at fast. A ramp capacitor of 16 x 16 um instead of 14 x 14 um lowered that die to 1.2746 V (`signoff sim signoff/elltag_supply.toml coldstart --corner fast --samples 10 -j 4`), with PG at most 15.97 us after EN from a stiff 1.45 V at slow, so it does not mend the row and was not kept. coldstart_overvoltage stays in ``signoff/pending`` with the three earlier ramp attempts above.
 
+**Phase margin with the limiter clamping VRECT.** With the rectifier's 0 dBm current of 150 uA behind R_RECT into Cs and the limiter (bench loop_clamped), the LDO kept 44.56 degrees at fast and 10 uA and 42.97 at ff, 0 C, and at ss with resistors and capacitors low 35.78 degrees clamped and 40.65 degrees fed behind R_RECT at 1.95 V. Cause: the loop crossed over at 300 to 450 kHz, close to its second pole at the pass gate, whose conductance is the replica's 45 nA at 10 uA. The limiter makes VRECT stiffer than Cs alone, which costs about 7 degrees, and low resistors and capacitors raise the crossover. A sensitivity run at the worst case (50 fF added to one node at a time) cost 7.3 degrees at the gate and at most 2.0 degrees at FB and the OTA's internal nodes. Attempts, each run with `signoff sim` on a scratch copy (worst case clamped at ss with passives low, 10 uA; VREG's 10 to 30 uA shift at 1.45 V from the line bench at fast, nominal):
+
+=========================================================  ===========  ===========  ===========  =======
+LDO                                                        Worst (deg)  Shift, fast  Droop, fast  Iq, tt
+=========================================================  ===========  ===========  ===========  =======
+as it was                                                  35.8         29.0 mV      35.3 mV      3.71 uA
+CL 447 x 447 um instead of 387 x 387 um                    42.5         not run      not run      not run
+pass device and replica at L = 0.25 um, 32 fingers         50.7         40.4 mV      not run      3.70 uA
+the same with ten replica devices in series                38.6         not run      not run      not run
+OTA tail doubled, two replica stacks                       49.6         46.9 mV      47.2 mV      4.63 uA
+OTA tail doubled, one stack of four                        46.9         39.9 mV      41.3 mV      4.63 uA
+tail doubled, two stacks, NMOS mirrors 1.2 / 15            46.9         29.5 mV      33.6 mV      4.63 uA
+tail doubled, two stacks, NMOS mirrors 0.85 / 10.6 (kept)  52.6         29.6 mV      32.6 mV      4.63 uA
+=========================================================  ===========  ===========  ===========  =======
+
+A larger CL is limited by wakeup_vrect_floor, because Cs gives CL its charge (60 mV more sag for the 447 um plate, against 22 mV of margin at fast). The shorter pass device lowers the pass-to-replica ratio and with it the loop gain, so VREG's load shift grows. Two replica stacks double the gate's conductance at every load, and the doubled OTA tail keeps the loop gain at typical, but at ff, 70 C the OTA's gain hardly rose, because the doubled current raised the narrow NMOS mirrors' VGS and left the input pair's drains short of headroom. Fix: the OTA tail at 0.6 uA, the replica as two stacks of seven, and the NMOS mirrors at W/L 0.85 / 10.6 um, the same area as before at the same overdrive for twice the current. The worst case of every feed is then 52.6 degrees (crossing record), droop_power_good is met, and the active quiescent current rises by 0.92 uA to 4.63 uA at typical, above the 1.5 uA that the plan gives the OTA. In the whole sign-off run every row that held still holds, with wake-up up to 1.3 us later at slow and VRECT 25 us after EN down to 1.3117 V at fast. coldstart_overvoltage now misses on 2 fast samples of 30 (1.2903 and 1.2736 V, 1 before at 1.2852 V), and vreg_sigma gives 10.13 mV at typical (9.43 mV before). The added devices redraw the fixed seeds' mismatch, and a 30-sample sigma has about 13 % of standard error, so these two figures do not separate the designs. Both rows stay in ``signoff/pending``.
+
 Power-good comparator
 ---------------------
 

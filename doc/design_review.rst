@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation, with no simulation. The table below gives each failing case that held for the plan, the fix taken, and the bench or run that covers it. Rows 1 to 10 are the first review, rows 11 to 15 the second, rows 16 to 23 the review of the first working circuit, which also ran the benches at corners and mismatch samples that their rows did not yet use, and rows 24 to 32 the review of the corners. Rows 30 and 33 to 36 of that review belong to the envelope detector and the drawn bandgap and LDO, which are not built yet. A bench named here is a bench of ``signoff/elltag_supply.toml``, run by ``signoff run`` at every corner that its row names unless the row says otherwise.
+The plan was reviewed twice by reading and hand calculation, with no simulation. The table below gives each failing case that held for the plan, the fix taken, and the bench or run that covers it. Rows 1 to 10 are the first review, rows 11 to 15 the second, rows 16 to 23 the review of the first working circuit, which also ran the benches at corners and mismatch samples that their rows did not yet use, and rows 24 to 32 the review of the corners. Rows 30 and 33 to 36 of that review belong to the envelope detector and the drawn bandgap and LDO, which are not built yet. Rows from 37 on are faults found later by runs of the built circuit. A bench named here is a bench of ``signoff/elltag_supply.toml``, run by ``signoff run`` at every corner that its row names unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,8 @@ The plan was reviewed twice by reading and hand calculation, with no simulation.
      - major
      - A sensitivity run on a rebuilt attempt 4 predicts 7.8 mV at VREG, where the recorded shares gave only 4.7 mV, because they left out the bandgap's OTA load, output sources and resistors and the LDO's mirrors, bias and replica (design log, LDO). No VREF capacitor and no buffer were added, and every change of area was run with bgr_start and coldstart at fast.
      - vreg_sigma; bandgap_startup and coldstart with samples
+   * - 37
+     - With the limiter clamping VRECT, or passives low, LDO phase margin fell to 35.8 degrees.
+     - major
+     - Doubled OTA tail, two replica stacks, wider NMOS mirrors: at least 52.6 degrees.
+     - phase_margin_clamped, phase_margin_clamped_cold, signoff/loop_crossings.toml

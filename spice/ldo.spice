@@ -3,12 +3,15 @@
 
 * bias mirror
 XMBIAS IBIAS IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 nA, 8 um2 because the tail current sets the systematic offset
-XMTAIL1 tail IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 units, 0.3 uA tail
+XMTAIL1 tail IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 6 units, 0.6 uA tail
 XMTAIL2 tail IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTAIL3 tail IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTAIL4 tail IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTAIL5 tail IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTAIL6 tail IBIAS VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
-XMINREF left VREF tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.15 uA, 32 um2, the largest that keeps the fast cold start below 1.26 V
+XMINREF left VREF tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.3 uA, 32 um2, because larger pairs raised the fast cold-start peak
 XMINFB right FBIN tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Soft start
@@ -47,34 +50,42 @@ XMHOLDDOWN hold VREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=
 XMRAMPHOLD ramp hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * reference side, mirrored up to VRECT
-XMLEFT left left VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ long and narrow, in strong inversion, so its offset counts less at the input
-XMLIFT1 mirror left VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 2 units, gain 2
-XMLIFT2 mirror left VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMTOP1 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.3 uA in 4 units, long for a low gm/ID
+XMLEFT left left VSS VSS sky130_fd_pr__nfet_01v8 w=0.85 l=10.6 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 $ 9 um2 in strong inversion, so its offset counts less at the input; W/L 0.08 leaves the pair's drains headroom at ff, 70 C
+XMLIFT1 mirror left VSS VSS sky130_fd_pr__nfet_01v8 w=0.85 l=10.6 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 $ 2 units, gain 2
+XMLIFT2 mirror left VSS VSS sky130_fd_pr__nfet_01v8 w=0.85 l=10.6 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
+XMTOP1 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.6 uA in 4 units, long for a low gm/ID
 XMTOP2 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTOP3 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTOP4 mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Source only 3/4 of the reference-side current into the pass gate.
-* The missing quarter leaves 75 nA for the replica at zero input, which puts zero offset near a 22 uA load at tt.
+* The missing quarter leaves 150 nA for the two replica stacks at zero input, which puts zero offset near a 23 uA load at tt.
 XMSOURCE1 gate mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSOURCE2 gate mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSOURCE3 gate mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * feedback side
-XMRIGHT right right VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches XMLEFT
-XMSINK1 gate right VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 2 units, gain 2
-XMSINK2 gate right VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMRIGHT right right VSS VSS sky130_fd_pr__nfet_01v8 w=0.85 l=10.6 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 $ matches XMLEFT
+XMSINK1 gate right VSS VSS sky130_fd_pr__nfet_01v8 w=0.85 l=10.6 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 $ 2 units, gain 2
+XMSINK2 gate right VSS VSS sky130_fd_pr__nfet_01v8 w=0.85 l=10.6 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
 
-* Load the pass gate with a diode-connected replica of the pass device.
+* Load the pass gate with two diode-connected replica stacks of the pass device.
 * The gate then follows VRECT at one pass-device Vsg, and the low gain keeps the gate pole above the loop bandwidth.
-XMREPLICA1 stack1 gate VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 7 in series, pass current about 220 times the replica
+* Two stacks double the gate's conductance, which sets the loop's second pole, and the doubled OTA current keeps the loop gain.
+XMREPLICA1 stack1 gate VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 7 in series, pass current about 110 times the two stacks
 XMREPLICA2 stack2 gate stack1 VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMREPLICA3 stack3 gate stack2 VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMREPLICA4 stack4 gate stack3 VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMREPLICA5 stack5 gate stack4 VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMREPLICA6 stack6 gate stack5 VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMREPLICA7 gate gate stack6 VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMREPLICB1 stackb1 gate VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMREPLICB2 stackb2 gate stackb1 VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMREPLICB3 stackb3 gate stackb2 VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMREPLICB4 stackb4 gate stackb3 VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMREPLICB5 stackb5 gate stackb4 VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMREPLICB6 stackb6 gate stackb5 VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMREPLICB7 gate gate stackb6 VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pass device
 XMPASS VREG gate VRECT VRECT sky130_fd_pr__pfet_01v8 w=45 l=0.35 nf=45 ad=6.67 as=6.67 pd=15.3 ps=15.3 $ 1 um fingers as in the replica, gm/ID 15 at 30 uA, saturated at 0.18 V dropout

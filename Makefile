@@ -11,14 +11,14 @@ CONFIG := signoff/elltag_supply.toml
 
 all: seq
 
-# Sequencer netlist
+# Sequencer netlist, with the kit buffer that loads PG in the benches
 seq: build/seq/elltag_seq.spice
 
 build/seq/elltag_seq.spice: rtl/elltag_seq.sv syn/elltag_seq.ys syn/netlist_spice.py
 	mkdir -p build/seq
 	sed 's#$$LIBERTY#$(LIBERTY)#g' syn/elltag_seq.ys > build/seq/elltag_seq.ys
 	yosys -q -l build/seq/yosys.log -s build/seq/elltag_seq.ys
-	$(PYTHON) syn/netlist_spice.py build/seq/elltag_seq.json $(KIT_SPICE) $@
+	$(PYTHON) syn/netlist_spice.py build/seq/elltag_seq.json $(KIT_SPICE) $@ --with sky130_fd_sc_hd__buf_1
 
 # Main job: harvest at -10 dBm, typical
 harvest: seq layout

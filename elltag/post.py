@@ -328,6 +328,33 @@ def en_pulse(folder, vrect_expected):
     return {"restart_us": worst * 1e6}
 
 
+def en_glitch(folder, pulse_at):
+    """PG against VREG's window after the one EN low pulse that starts at pulse_at.
+
+    PG counts as high above half of the VREG that the regulator held before
+    the pulse. The figures are the time for which PG is high while VREG lies
+    outside 1.14 to 1.26 V, from the pulse to the end of the run, and the time
+    from EN's return until VREG is back within 2 % and PG is high.
+    """
+    table = _table(folder, "en_glitch.txt")
+    time, vreg, pg, en = column(table, "time"), column(table, "vreg"), column(table, "pg"), column(table, "en")
+    before = _regulated_vreg(time, vreg, pulse_at, "before the pulse")
+    pg_low, _ = measure.extremes(time, pg, pulse_at - 1e-6, pulse_at)
+    if pg_low < 0.5 * before:
+        raise BenchError(f"PG falls to {pg_low:.3f} V before the pulse, so the run did not reach regulation with PG high")
+    high = measure.value_at(time, en, pulse_at - 0.5e-6)
+    fall = measure.crossing(time, en, 0.5 * high, pulse_at - 0.5e-6, rising=False)
+    back = measure.crossing(time, en, 0.5 * high, fall, rising=True)
+    stop = time[-1]
+    outside = [1.0 if p > 0.5 * before and not REGULATED_V[0] <= v <= REGULATED_V[1] else 0.0
+               for v, p in zip(vreg, pg)]
+    settle = measure.settle_time(time, vreg, before, 0.02 * before, back, stop)
+    power_good = measure.high_time(time, pg, 0.5 * before, back, stop)
+    return {"pg_outside_us": measure.average(time, outside, pulse_at, stop) * (stop - pulse_at) * 1e6,
+            "en_low_ns": (back - fall) * 1e9,
+            "restart_us": max(settle, power_good) * 1e6}
+
+
 def rect_output(folder, preset):
     """Output current of rect_core alone at one VRECT preset."""
     table = _table(folder, "rect_output.txt")
@@ -387,6 +414,8 @@ def main(argv=None):
             figures = limiter_step(args.dir, args.at, args.preset)
         elif args.bench == "en_pulse":
             figures = en_pulse(args.dir, args.vdd)
+        elif args.bench == "en_glitch":
+            figures = en_glitch(args.dir, args.at)
         elif args.bench == "bgr_hold":
             figures = bgr_hold(args.dir, args.at)
         elif args.bench == "bgr_start":

@@ -31,6 +31,8 @@ def main():
     parser.add_argument("kit_spice")
     parser.add_argument("out")
     parser.add_argument("--top", default="elltag_seq")
+    parser.add_argument("--with", dest="extra", action="append", default=[],
+                        help="a kit cell to write as well, for the benches' loads")
     args = parser.parse_args()
 
     with open(args.json) as handle:
@@ -87,6 +89,11 @@ def main():
 
     lines.append(f".ends {args.top}")
     lines.append("")
+    for kind in args.extra:
+        if kind not in kit:
+            sys.exit(f"netlist_spice: {kind} is not a cell of {args.kit_spice}")
+        if kind not in used:
+            used.append(kind)
     for kind in used:
         lines.extend(l.rstrip("\n") for l in kit[kind]["lines"])
         lines.append("")

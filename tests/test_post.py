@@ -408,6 +408,54 @@ def test_en_pulse_from_a_wrong_start_fails(tmp_path, capsys):
     assert code == 1 and figures == {}
 
 
+def en_glitch_columns(bad=(), pg_low=(), en_low=(60e-6, 60.02e-6)):
+    """VREG at 1.2 V but for the (start, stop, level) spans in bad, PG high but in pg_low."""
+    time = [index * 10e-9 for index in range(9101)]
+    vreg, pg, en = [], [], []
+    for t in time:
+        level = next((v for start, stop, v in bad if start <= t < stop), 1.2)
+        good = 0.0 if any(start <= t < stop for start, stop in pg_low) else level
+        vreg.append(level)
+        pg.append(good)
+        en.append(0.0 if en_low[0] <= t < en_low[1] else 1.2)
+    return {"time": time, "vrect": [1.7] * len(time), "vreg": vreg, "pg": pg, "en": en}
+
+
+def test_en_glitch_times_pg_outside_the_window(tmp_path, capsys):
+    columns = en_glitch_columns(bad=[(60.1e-6, 62e-6, 1.0)], pg_low=[(60.02e-6, 61e-6)])
+    write(tmp_path, "en_glitch.txt", columns)
+    code, figures = run(tmp_path, capsys, ["en_glitch", "--at", "60e-6"])
+    assert code == 0
+    assert figures["pg_outside_us"] == pytest.approx(1.0, abs=0.02)
+    assert figures["en_low_ns"] == pytest.approx(20.0, abs=10.0)
+    assert figures["restart_us"] == pytest.approx(1.98, abs=0.02)
+
+
+@pytest.mark.parametrize("bad", [[(61e-6, 61.5e-6, 1.3), (70e-6, 72e-6, 1.1)],
+                                 [(61e-6, 63e-6, 1.1), (70e-6, 70.5e-6, 1.3)]])
+def test_en_glitch_sums_both_sides_of_the_window(tmp_path, capsys, bad):
+    write(tmp_path, "en_glitch.txt", en_glitch_columns(bad=bad))
+    code, figures = run(tmp_path, capsys, ["en_glitch", "--at", "60e-6"])
+    assert code == 0 and figures["pg_outside_us"] == pytest.approx(2.5, abs=0.02)
+
+
+def test_en_glitch_with_pg_low_outside_the_window(tmp_path, capsys):
+    write(tmp_path, "en_glitch.txt", en_glitch_columns(bad=[(60.1e-6, 65e-6, 0.9)], pg_low=[(60.02e-6, 66e-6)]))
+    code, figures = run(tmp_path, capsys, ["en_glitch", "--at", "60e-6"])
+    assert code == 0 and figures["pg_outside_us"] == 0
+
+
+@pytest.mark.parametrize("change", ["unregulated", "no_pulse", "missing"])
+def test_en_glitch_without_its_conditions_fails(tmp_path, capsys, change):
+    columns = en_glitch_columns(en_low=(1.0, 1.0) if change == "no_pulse" else (60e-6, 60.02e-6))
+    if change == "unregulated":
+        columns["vreg"] = [0.7] * len(columns["time"])
+    if change != "missing":
+        write(tmp_path, "en_glitch.txt", columns)
+    code, figures = run(tmp_path, capsys, ["en_glitch", "--at", "60e-6"])
+    assert code == 1 and figures == {}
+
+
 def test_limiter_step_peak(tmp_path, capsys):
     time = [index * 2e-9 for index in range(3001)]
     vrect = [1.45 if t < 1e-6 else 1.69 + 0.2 * math.exp(-(t - 2e-6) ** 2 / 1e-13) for t in time]

@@ -72,11 +72,11 @@ Regulation. With EN high and the field present, the rectifier delivers 22.8 uA a
 
 Stability. CL (300 pF) sets the LDO's dominant pole, and the loop crosses over at 200 to 530 kHz. The second pole is the pass gate, loaded by two replica stacks of the pass device, so it moves up with the load. The phase margin is at least 57 degrees at the sign-off corners from 10 to 30 uA, whether VRECT is fed behind the rectifier's output resistance or held at the limiter's clamp by the rectifier's 0 dBm current, and at least 52.6 degrees at ss with resistors and capacitors low, where the clamp makes VRECT stiffest (phase_margin, phase_margin_clamped and signoff/loop_crossings.toml, schematic, and ``doc/crossings.rst``). The OTA runs at 0.6 uA of tail current, and with EN high the macro draws 4.63 uA from VRECT at typical, less the load and the limiter (active_quiescent, schematic).
 
-Wake-up. When EN rises, the bandgap starts from its kick, which ends once the headroom canary sees at least about 55 % of the core current. REF_OK rises once the bandgap's settling timer has run and both its headroom canary and its VREF floor report good. The sequencer's REF_SEEN latch then enables the LDO, whose soft start ramps VREG, and PG rises once pgcomp sees VREG inside its window. From a 1.7 V source behind the rectifier's output resistance, VREG is within 2 % and PG is high within about 9 to 13 us of EN, and from a stiff VRECT anywhere from 1.45 to 1.95 V within 16.1 us (wakeup and wakeup_stiff rows, schematic, in the run of the table below). The soft start drives a falling current into the feedback node, so VREG rises in about 5.5 us at slow without moving VREF, and pgcomp raises PG within about 0.35 us of VREG passing its rising point. The canary trips near VRECT 1.27 to 1.31 V at ss and 1.20 to 1.24 V at ff (VRECT ramps of the bandgap alone, design log), so the sag of Cs while CL charges does not drop REF_OK.
+Wake-up. When EN rises, enbuf's hold capacitor refills, and EN_H follows 0.35 to 0.59 us later. The bandgap then starts from its kick, which ends once the headroom canary sees at least about 55 % of the core current. REF_OK rises once the bandgap's settling timer has run and both its headroom canary and its VREF floor report good. The sequencer's REF_SEEN latch then enables the LDO, whose soft start ramps VREG, and PG rises once pgcomp sees VREG inside its window. From a 1.7 V source behind the rectifier's output resistance, VREG is within 2 % and PG is high within about 9 to 13 us of EN, and from a stiff VRECT anywhere from 1.45 to 1.95 V within 16.1 us (wakeup and wakeup_stiff rows, schematic, in the run of the table below). The soft start drives a falling current into the feedback node, so VREG rises in about 5.5 us at slow without moving VREF, and pgcomp raises PG within about 0.35 us of VREG passing its rising point. The canary trips near VRECT 1.27 to 1.31 V at ss and 1.20 to 1.24 V at ff (VRECT ramps of the bandgap alone, design log), so the sag of Cs while CL charges does not drop REF_OK.
 
 Field gaps and brown-out. A dip of REF_OK during a field gap drops PG but leaves the LDO on, because REF_SEEN stays set while EN is high. As VRECT sinks, the canary drops REF_OK, and PG falls while VREG is still above 1.14 V.
 
-Power-down. With EN low, the LDO first pulls its pass gate to VRECT, and only then does the discharge switch, a hand-placed NOR of EN_H and ldo_en, pull VREG to VSS. The bandgap, LDO and comparator then draw leakage only (sleep_current, schematic, in the run of the table below). A short EN low pulse clears REF_SEEN, and the macro restarts as on wake-up.
+Power-down. With EN low, the LDO first pulls its pass gate to VRECT, and only then does the discharge switch, a hand-placed NOR of EN_H and ldo_en, pull VREG to VSS. The bandgap, LDO and comparator then draw leakage only (sleep_current, schematic, in the run of the table below). EN low pulses. enbuf ignores an EN low pulse narrower than about 5 to 6 ns (half-level width with 5 ns edges: 5 ns at tt and 6.2 ns at slow are ignored, 5 ns at fast is not). A wider pulse empties its hold capacitor, and EN_H then stays low until EN has been high again for 0.33 to 0.54 us, which powers every block down for at least that long. REF_OK has then fallen, so REF_SEEN stays clear, the LDO discharges VREG, and the macro restarts as on wake-up with PG low until VREG is back inside its window. No minimum EN low time applies (en_glitch, one pulse of 5 ns to 5 us at each corner, and en_pulse with mismatch).
 
 Power-good thresholds
 ---------------------

@@ -302,6 +302,8 @@ Sequencer
 
 **EN_H unknown at power-up in the testbench.** The analog model's level translator was an always block that did not run at time zero, so EN_H stayed unknown until VRECT first moved. Fix: the model starts EN_H at 0.
 
+**PG released after a short EN low pulse.** With VRECT at the limiter's knee (bench en_glitch: the rectifier's -10 dBm characteristic into Cs and the limiter, 10 uA, a kit buf_1 on PG), one EN low pulse of 10 to 50 ns from the regulated state left PG high while VREG was outside 1.14 to 1.26 V: 2.53 us at slow and 2.50 us at tt for 10 ns, 2.20 us at slow for 15 ns, and 0.37 to 1.29 us at fast for 10 to 50 ns (27 nominal runs, 9 missed). Cause: the pulse reached the REF_SEEN latch's reset and the bandgap's disable, but REF_OK fell only 20 to 45 ns after BGR_EN, so REF_SEEN was set again as soon as EN_H returned. The LDO then stayed on while the bandgap, disabled for a few nanoseconds, ran down and restarted through its kick with an overshoot, and VREG followed it. With slightly longer pulses REF_SEEN stayed clear, but pgcomp, enabled again at once, saw VREG against a VREF still restarting, and its 2 us falling delay kept PG_RAW high when REF_OK rose. Each block finished only part of its power-down, because the pulse was shorter than its own reaction. Fix: enbuf holds EN_H low after any EN low pulse that it passes, by a hold capacitor that EN low empties at once and EN high refills through 2 Mohm, read by a Schmitt trigger. EN_H then stays low until EN has been high for 0.33 to 0.54 us, and pulses below about 5 to 6 ns empty the capacitor too little to trip it (slow: 6.2 ns leaves HOLD at 0.36 V and nothing happens, 6.3 ns takes it to 0.16 V and the whole hold follows). Every block thus sees either no pulse or one long enough to finish its power-down, and the macro restarts as on wake-up. en_glitch then met its row on all 27 runs, and 18 more runs with pulses of 100 ns to 2 us at every corner gave 0 us too (`signoff sim signoff/elltag_supply.toml en_glitch --corner tt,slow,fast --at pulse=...`). With 10 mismatch samples at slow and fast (`--samples 10`, pulses of 10 and 50 ns) PG was never high outside the window either, and VREG and PG were back 9.1 to 12.8 us after EN's return. In the whole sign-off run with this enbuf every row that held still holds. EN_H rises 0.35 to 0.59 us after EN at wake-up, which made the slowest wake-up from a stiff 1.45 V 17.2 us (wakeup_stiff_power_good, 20 us). The sequencer and pgcomp are unchanged, and the testbench's enbuf model now carries the filter and the hold.
+
 Envelope model
 --------------
 

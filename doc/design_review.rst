@@ -172,3 +172,8 @@ The plan was reviewed twice by reading and hand calculation, with no simulation.
      - major
      - Doubled OTA tail, two replica stacks, wider NMOS mirrors: at least 52.6 degrees.
      - phase_margin_clamped, phase_margin_clamped_cold, signoff/loop_crossings.toml
+   * - 38
+     - An EN low pulse of 10 to 50 ns left PG high with VREG outside its window for up to 2.5 us.
+     - blocker
+     - enbuf holds EN_H low for at least 0.33 us after any pulse it passes.
+     - en_pulse_power_good (en_glitch), seq_tb

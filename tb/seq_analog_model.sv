@@ -16,8 +16,12 @@ module seq_analog_model (
   localparam real StepNs = 10.0;
 
   // enbuf
+  // EN_H falls once EN has been low for FilterNs, and then rises only once
+  // EN has been high for HoldNs, the least of the sign-off corners.
   localparam real EnThresholdV = 0.6;
   localparam real LogicMinV = 0.9;
+  localparam int FilterNs = 6;
+  localparam int HoldNs = 330;
 
   // bandgap
   localparam real SettleNs = 8000.0;
@@ -47,6 +51,9 @@ module seq_analog_model (
   // Internal state
   real vreg = 0.0;
   real en_pin;
+  bit en_in = 1'b0;
+  int low_ns = 0;
+  int high_ns = 0;
   real on_ns = 0.0;
   real off_ns = 0.0;
   bit headroom = 1'b0;
@@ -56,7 +63,22 @@ module seq_analog_model (
   // Translate EN into the VRECT domain
   always @* begin
     en_pin = en_tied ? vrect : (en_drive ? ven : 0.0);
-    en_h = (en_pin > EnThresholdV) && (vrect > LogicMinV);
+    en_in = (en_pin > EnThresholdV) && (vrect > LogicMinV);
+  end
+
+  // Filter EN and hold EN_H low, in 1 ns steps
+  always #1 begin
+    if (en_in) begin
+      low_ns = 0;
+      if (high_ns < HoldNs) high_ns++;
+      if (high_ns >= HoldNs) en_h = 1'b1;
+    end else begin
+      if (low_ns < FilterNs) low_ns++;
+      if (low_ns >= FilterNs) begin
+        en_h = 1'b0;
+        high_ns = 0;
+      end
+    end
   end
 
   // Keep REF_OK and PG_RAW unknown until the first step, as at power-up

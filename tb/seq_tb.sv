@@ -179,11 +179,20 @@ module seq_tb;
     foreach (widths_ns[i]) begin
       $display("seq_tb: EN low pulse of %0d ns", widths_ns[i]);
       model.en_drive = 1'b0;
-      #(widths_ns[i] / 2.0);
+      #(widths_ns[i] - 0.5);
       if (widths_ns[i] >= 10) check(ldo_en === 1'b0 && pg === 1'b0 && dis === 1'b1,
                                     $sformatf("EN low %0d ns: ldo_en, PG or dis wrong inside the pulse", widths_ns[i]));
-      #(widths_ns[i] / 2.0);
+      #0.5;
       model.en_drive = 1'b1;
+
+      // Every pulse that enbuf passes holds the outputs off for enbuf's hold time
+      if (widths_ns[i] >= 10) begin
+        #(model.HoldNs / 2.0);
+        check(bgr_en === 1'b0 && ldo_en === 1'b0 && pg === 1'b0,
+              $sformatf("EN low %0d ns: bgr_en, ldo_en or PG high inside enbuf's hold", widths_ns[i]));
+      end
+      `WAIT_UNTIL(model.en_h === 1'b1, 1000.0)
+      check(model.en_h === 1'b1, $sformatf("EN low %0d ns: EN_H did not return", widths_ns[i]));
       expect_restart($sformatf("EN low %0d ns", widths_ns[i]), 20.0);
       #2000;
       check(ldo_en === 1'b1 && pg === 1'b1 && dis === 1'b0,
@@ -207,9 +216,9 @@ module seq_tb;
     $display("seq_tb: power-down, EN low");
     power_down_ns = $realtime;
     model.en_drive = 1'b0;
-    #1;
-    check(ldo_en === 1'b0, "power-down: ldo_en still high 1 ns after EN");
-    check(dis === 1'b1, "power-down: dis not high 1 ns after EN");
+    #(model.FilterNs + 1);
+    check(ldo_en === 1'b0, "power-down: ldo_en still high 1 ns after enbuf's filter");
+    check(dis === 1'b1, "power-down: dis not high 1 ns after enbuf's filter");
     check(pg === 1'b0, "power-down: PG still high");
     check(ldo_fall_ns >= power_down_ns && dis_rise_ns >= ldo_fall_ns, "power-down: dis rose before ldo_en fell");
     #5000;

@@ -81,7 +81,7 @@ Two kit cells of the sequencer are placed by hand in `rtl/elltag_seq.sv`: the RE
 
 The sequencer is checked by two command benches of `signoff/elltag_supply.toml`, which you can also run alone with `make seq-tb` and `make seq-flow`.
 
-seq_tb (`tb/seq_tb.sh`) compiles `tb/seq_tb.sv`, the behavioural model of the analog blocks in `tb/seq_analog_model.sv` and `rtl/elltag_seq.sv` in Icarus, with the kit's functional model of the REF_SEEN latch. The model gives REF_OK 8 us after bgr_en while VRECT has headroom, ramps VREG while ldo_en is high, discharges it while dis is high, and raises PG_RAW inside the window of pgcomp. The testbench counts every failed check and prints `failures` and `unknown_outputs`. It exits non-zero when a file is missing, the compilation fails or either figure is not printed.
+seq_tb (`tb/seq_tb.sh`) compiles `tb/seq_tb.sv`, the behavioural model of the analog blocks in `tb/seq_analog_model.sv` and `rtl/elltag_seq.sv` in Icarus, with the kit's functional model of the REF_SEEN latch. The model's enbuf passes an EN low pulse of 6 ns or more and then holds EN_H low until EN has been high for 330 ns, as the circuit does at the fast corner. The model gives REF_OK 8 us after bgr_en while VRECT has headroom, ramps VREG while ldo_en is high, discharges it while dis is high, and raises PG_RAW inside the window of pgcomp. The testbench counts every failed check and prints `failures` and `unknown_outputs`. It exits non-zero when a file is missing, the compilation fails or either figure is not printed.
 
 | Case | Stimulus | Checked |
 |---|---|---|
@@ -89,7 +89,7 @@ seq_tb (`tb/seq_tb.sh`) compiles `tb/seq_tb.sv`, the behavioural model of the an
 | Cold start | VRECT from 0 to 1.7 V in 20 us, EN tied to VRECT | ldo_en and PG stay low until REF_OK, then the LDO starts and PG rises |
 | Field gap | VRECT sags to 1.25 V for 3 us, so REF_OK dips while PG_RAW stays high | ldo_en holds, PG is low during the dip and returns |
 | Brown-out | VRECT from 1.7 to 1.0 V in 40 us, then back | PG falls with VREG above 1.14 V, and the regulator restarts |
-| EN low pulses | 1 ns, 10 ns, 50 ns, 100 ns, 1 us, 5 us and 10 us from a 1.2 V host | After REF_OK returns, ldo_en and PG are high and dis is low |
+| EN low pulses | 1 ns, 10 ns, 50 ns, 100 ns, 1 us, 5 us and 10 us from a 1.2 V host | From 10 ns on, bgr_en, ldo_en and PG are low halfway through enbuf's hold; after REF_OK returns, ldo_en and PG are high and dis is low |
 | Overvoltage | VREG set to 1.28 V | PG_RAW and PG are low above the window and return inside it |
 | Power-down | EN low | ldo_en falls, dis rises after it, PG is low and VREG is discharged |
 | VRECT collapse | VRECT from 1.7 V to 0 in 2 us, EN tied to VRECT | PG falls with VREG above 1.14 V, and the outputs end in the power-down state |

@@ -309,6 +309,23 @@ def limiter_step(folder, step_at, vrect_expected):
 EN_PULSES = ((22e-6, 22.051e-6), (45e-6, 46.001e-6), (68e-6, 73.001e-6))
 
 
+def _regulated_before_pulse(time, vreg, pg, start, where):
+    """VREG before an EN low pulse at start, which must be regulated with PG high."""
+    before = _regulated_vreg(time, vreg, start, f"before the pulse{where}")
+    pg_low, _ = measure.extremes(time, pg, start - 1e-6, start - 0.1e-6)
+    if pg_low < 0.5 * before:
+        raise BenchError(f"PG falls to {pg_low:.3f} V before the pulse{where}, "
+                         "so the run did not reach regulation with PG high")
+    return before
+
+
+def _restart_time(time, vreg, pg, before, back, stop):
+    """Time from EN's return until VREG is back within 2 % of before and PG is high to stop."""
+    settle = measure.settle_time(time, vreg, before, 0.02 * before, back, stop)
+    power_good = measure.high_time(time, pg, 0.5 * before, back, stop)
+    return max(settle, power_good)
+
+
 def en_pulse(folder, vrect_expected):
     """Worst restart time of VREG and PG after each EN low pulse of the en_pulse deck."""
     table = _table(folder, "en_pulse.txt")
@@ -316,15 +333,8 @@ def en_pulse(folder, vrect_expected):
     worst = 0.0
     for start, back in EN_PULSES:
         _check_vrect(measure.value_at(time, column(table, "vrect"), start), vrect_expected, f"at {start * 1e6:.0f} us")
-        before = _regulated_vreg(time, vreg, start, f"before the pulse at {start * 1e6:.0f} us")
-        pg_low, _ = measure.extremes(time, pg, start - 1e-6, start - 0.1e-6)
-        if pg_low < 0.5 * before:
-            raise BenchError(f"PG falls to {pg_low:.3f} V before the pulse at {start * 1e6:.0f} us, "
-                             "so the run did not reach regulation with PG high")
-        stop = back + 20e-6
-        settle = measure.settle_time(time, vreg, before, 0.02 * before, back, stop)
-        power_good = measure.high_time(time, pg, 0.5 * before, back, stop)
-        worst = max(worst, settle, power_good)
+        before = _regulated_before_pulse(time, vreg, pg, start, f" at {start * 1e6:.0f} us")
+        worst = max(worst, _restart_time(time, vreg, pg, before, back, back + 20e-6))
     return {"restart_us": worst * 1e6}
 
 
@@ -338,21 +348,16 @@ def en_glitch(folder, pulse_at):
     """
     table = _table(folder, "en_glitch.txt")
     time, vreg, pg, en = column(table, "time"), column(table, "vreg"), column(table, "pg"), column(table, "en")
-    before = _regulated_vreg(time, vreg, pulse_at, "before the pulse")
-    pg_low, _ = measure.extremes(time, pg, pulse_at - 1e-6, pulse_at)
-    if pg_low < 0.5 * before:
-        raise BenchError(f"PG falls to {pg_low:.3f} V before the pulse, so the run did not reach regulation with PG high")
+    before = _regulated_before_pulse(time, vreg, pg, pulse_at, "")
     high = measure.value_at(time, en, pulse_at - 0.5e-6)
     fall = measure.crossing(time, en, 0.5 * high, pulse_at - 0.5e-6, rising=False)
     back = measure.crossing(time, en, 0.5 * high, fall, rising=True)
     stop = time[-1]
     outside = [1.0 if p > 0.5 * before and not REGULATED_V[0] <= v <= REGULATED_V[1] else 0.0
                for v, p in zip(vreg, pg)]
-    settle = measure.settle_time(time, vreg, before, 0.02 * before, back, stop)
-    power_good = measure.high_time(time, pg, 0.5 * before, back, stop)
     return {"pg_outside_us": measure.average(time, outside, pulse_at, stop) * (stop - pulse_at) * 1e6,
             "en_low_ns": (back - fall) * 1e9,
-            "restart_us": max(settle, power_good) * 1e6}
+            "restart_us": _restart_time(time, vreg, pg, before, back, stop) * 1e6}
 
 
 def rect_output(folder, preset):

@@ -427,7 +427,7 @@ def test_en_glitch_times_pg_outside_the_window(tmp_path, capsys):
     code, figures = run(tmp_path, capsys, ["en_glitch", "--at", "60e-6"])
     assert code == 0
     assert figures["pg_outside_us"] == pytest.approx(1.0, abs=0.02)
-    assert figures["en_low_ns"] == pytest.approx(20.0, abs=10.0)
+    assert figures["en_low_ns"] == pytest.approx(20.0, abs=1.0)
     assert figures["restart_us"] == pytest.approx(1.98, abs=0.02)
 
 

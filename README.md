@@ -157,7 +157,7 @@ Two commands do all the set-up on a fresh machine:
 | `make harvest` | The main job: synthesises the sequencer, draws rect_core and runs the whole circuit with the extracted core at -10 dBm, typical (bench harvest_m10) |
 | `make test` | The tests: pytest on the measurements, then `signoff run signoff/elltag_supply.toml` over every transistor bench, the envelope model, the sequencer's bench and flow, every corner and every planted fault, then `signoff run signoff/loop_crossings.toml` (the LDO loop at ss with resistors and capacitors low, a corner that the main configuration does not carry), then `signoff run signoff/rect_core.toml` on the drawn rectifier core (DRC, LVS, extraction, its row and its layout fault) |
 
-`.ci/run` prints `signoff/pending` and calls `make test`. The whole `.ci/run` on a clean clone of commit b4a7cee, with an empty HOME, exited 0 in 838 s of wall time on 8 cores, well under the 30 minutes that CI allows (pytest 154 passed, SIGNOFF OPEN for elltag_supply with 46 of 48 items passed and the two failing rows on the pending list, SIGNOFF PASS for loop_crossings and for rect_core). The commits after it change documents, plots and `signoff/pending` text only, and the whole `.ci/run` was not run on them again.
+`.ci/run` prints `signoff/pending` and calls `make test`. The whole `.ci/run` on a clean clone of commit b4a7cee, with an empty HOME, exited 0 in 838 s of wall time on 8 cores, well under the 30 minutes that CI allows (pytest 154 passed, SIGNOFF OPEN for elltag_supply with 46 of 48 items passed and the two failing rows on the pending list, SIGNOFF PASS for loop_crossings and for rect_core). The commits after it change documents and plots, and move two steps that en_pulse and en_glitch share into one helper of `elltag/post.py`, whose figures on that run's waveforms are unchanged; the whole `.ci/run` was not run on them again.
 
 ## Records outside CI
 
